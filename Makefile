@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, simulate and sign off Hoopoe-Delta
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/dsm.toml
+export TMPDIR := /tmp
+
+.PHONY: all rtl sim check test signoff ekv clean
+
+all: rtl
+
+# logic for the transistor benches
+rtl: build/rtl/dsm_test
+
+build/rtl/dsm_test: rtl/dsm_test.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# test-mode conversion at the typical corner
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) testmode --corner tt | tee build/sim.log
+	@awk -F'[=, ]+' '/^testmode tt:/ { for (i = 1; i <= NF; i++) { if ($$i == "count") c = $$(i+1); if ($$i == "pass") p = $$(i+1) } } \
+	  END { if (c == "") exit 1; printf "TEST_COUNT = %d\nTEST_PASS  = %d\n", c, p }' build/sim.log
+
+# measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# full sign-off run
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)'
+
+check: rtl test signoff
+
+# EKV characterisation table, doc/ekv_tt.csv
+ekv:
+	$(PYTHON) tools/ekv.py char --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+* ----------------------------------------------------------------------------
+* dsm_core.spice  Analog top level of the modulator
+* ----------------------------------------------------------------------------
+
+.subckt dsm_core vinp vinn vref ibias clk pd int_rst test_sel bitstream vdd vss
+
+xclk  clk pd int_rst test_sel phi1 phi1e phi2 phi2b phi2e phic rst seln selt vdd vss clkgen
+xbias ibias pd ib1 ib2 vdd vss bias
+xcm   vref pd vcmi vdd vss vcmi
+xtd   vref selt vtn vss testdiv
+
+xi1   vinp vinn vtn vref vcmi y1p y1n ib1 bit bitb
++     phi1 phi1e phi2 phi2b phi2e rst seln selt vdd vss integ1
+xi2   y1p y1n vref vcmi y2p y2n ib2 bit bitb
++     phi1 phi1e phi2 phi2b phi2e rst vdd vss integ2
+xcmp  y2p y2n phic rst bit bitb bitstream vdd vss comparator
+
+.ends dsm_core

@@ -1,0 +1,90 @@
+* ----------------------------------------------------------------------------
+* integ1.spice  First integrator with input sampling and DAC
+* ----------------------------------------------------------------------------
+* Bottom-plate sampling on 6 x 333 fF per side into 30 x 333 fF, a1 = 0.2.
+* In phi2 five units go to VREF or VSS by the decision and the sixth to VDD,
+* which keeps the virtual ground near 0.2 V at every supply.
+* Wire loads are estimates (cw*) until the layout is extracted.
+
+.subckt integ1 vinp vinn vtn vref vcmi vop von ib bit bitb
++ phi1 phi1e phi2 phi2b phi2e rst seln selt vdd vss
+
+* ----------------------------------------------------------------------------
+* Positive half
+* ----------------------------------------------------------------------------
+* input sampling, normal and test
+xsnp5 vinp bp5 phi1 seln vdd vss swboot k=2                   ; 5 units, 0.25 kOhm
+xsnp1 vinp bp1 phi1 seln vdd vss swboot k=1                   ; fixed unit
+xstp5 vref bp5 phi1 selt vdd vss swboot k=2                   ; test input is VREF
+xstp1 vref bp1 phi1 selt vdd vss swboot k=1
+
+* DAC, VREF when bit
+xdrp  vref bp5 phi2 bit  vdd vss swboot k=2
+xgzp  gzp  phi2b bit vdd vss nor2x1
+xdzp  bp5  gzp  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
+xdvp  bp1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
+
+* capacitors
+xcsp5 tpp  bp5  cap_cmim w=14.9u l=14.9u m=5                   ; Cs1 DAC group
+xcsp1 tpp  bp1  cap_cmim w=14.9u l=14.9u m=1                   ; Cs1 fixed unit
+xcip  sin  vop  cap_cmim w=14.9u l=14.9u m=30                  ; Cint1, top plate on the virtual ground
+
+* top plate
+xtcp  tpp  phi1e vcmi vss sg13_lv_nmos w=4u l=0.3u              ; IC=2 L=0.3 ID=100u edge, to VCMI
+xtop  tpp  phi2e sin  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=200u edge, to the virtual ground
+
+* ----------------------------------------------------------------------------
+* Negative half
+* ----------------------------------------------------------------------------
+xsnn5 vinn bn5 phi1 seln vdd vss swboot k=2
+xsnn1 vinn bn1 phi1 seln vdd vss swboot k=1
+xstn5 vtn  bn5 phi1 selt vdd vss swboot k=2
+xstn1 vtn  bn1 phi1 selt vdd vss swboot k=1
+
+xdrn  vref bn5 phi2 bitb vdd vss swboot k=2
+xgzn  gzn  phi2b bitb vdd vss nor2x1
+xdzn  bn5  gzn  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
+xdvn  bn1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
+
+xcsn5 tpn  bn5  cap_cmim w=14.9u l=14.9u m=5
+xcsn1 tpn  bn1  cap_cmim w=14.9u l=14.9u m=1
+xcin  sip  von  cap_cmim w=14.9u l=14.9u m=30
+
+xtcn  tpn  phi1e vcmi vss sg13_lv_nmos w=4u l=0.3u              ; IC=2 L=0.3 ID=100u edge, to VCMI
+xton  tpn  phi2e sip  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=200u edge, to the virtual ground
+
+* ----------------------------------------------------------------------------
+* OTA and reset
+* ----------------------------------------------------------------------------
+* The positive half feeds the OTA's minus input, whose feedback capacitor
+* returns from vop, so vop - von rises with vinp - vinn.
+xota  sip  sin  vop  von  ib  vref phi1 phi2 vdd vss ota1
+
+* reset shorts the outputs and the virtual grounds, which clears the
+* differential charge of Cint1 and leaves the common mode to the CMFB
+xrso  vop  von  rst  vdd  vdd vss swboot k=1
+xrsi  sip  sin  rst  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, virtual grounds
+
+* estimated wire loads
+cwtp  tpp  vss  30f
+cwtn  tpn  vss  30f
+cwsp  sip  vss  20f
+cwsn  sin  vss  20f
+cwop  vop  vss  50f
+cwon  von  vss  50f
+cwbp5 bp5  vss  30f
+cwbn5 bn5  vss  30f
+cwbp1 bp1  vss  10f
+cwbn1 bn1  vss  10f
+
+.ends integ1
+
+* ----------------------------------------------------------------------------
+* Two-input NOR for the DAC pull-down gates
+* ----------------------------------------------------------------------------
+.subckt nor2x1 y a b vdd vss
+xpa  m    a    vdd  vdd sg13_lv_pmos w=1u   l=0.13u   ; IC=6 L=0.13 ID=100u edge, series pull-up
+xpb  y    b    m    vdd sg13_lv_pmos w=1u   l=0.13u   ; IC=6 L=0.13 ID=100u edge, series pull-up
+xna  y    a    vss  vss sg13_lv_nmos w=0.5u l=0.13u   ; IC=4 L=0.13 ID=100u edge
+xnb  y    b    vss  vss sg13_lv_nmos w=0.5u l=0.13u   ; IC=4 L=0.13 ID=100u edge
+.ends nor2x1

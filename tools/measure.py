@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py  Bench measurements from ngspice wrdata tables
+# ----------------------------------------------------------------------------
+"""Measurements on ngspice `wrdata` output.
+
+  measure.py count FILE [--window 256]       ones in the count window, from the bitstream
+  measure.py settle FILE T0 STEP [--tol 1e-3] settling time of a step
+  measure.py margin FILE                     unity-gain frequency and phase margin
+  measure.py vx FILE T0 T1                   mean virtual ground at the ends of phi2
+
+FILE holds wrdata pairs (x, y) per vector, as ngspice writes them. Every
+command prints `name = value` lines and exits non-zero on a bad input.
+"""
+import cmath
+import math
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, vectors):
+    """Return the x column and `vectors` y columns of a wrdata file."""
+    xs, columns = [], [[] for _ in range(vectors)]
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * vectors:
+                raise MeasureError(f"{path}:{number}: expected {2 * vectors} columns, found {len(fields)}")
+            try:
+                values = [float(f) for f in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number")
+            xs.append(values[0])
+            for k in range(vectors):
+                columns[k].append(values[2 * k + 1])
+    if len(xs) < 2:
+        raise MeasureError(f"{path}: no data")
+    if any(b < a for a, b in zip(xs, xs[1:])):
+        raise MeasureError(f"{path}: x column not monotonic")
+    return xs, columns
+
+
+def crossings(times, values, level, rising):
+    """Interpolated times where values cross level in one direction."""
+    found = []
+    for k in range(1, len(times)):
+        a, b = values[k - 1] - level, values[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            found.append(times[k - 1] + (times[k] - times[k - 1]) * a / (a - b))
+    return found
+
+
+def sample(times, values, at):
+    """Linear interpolation of values at time at."""
+    if at < times[0] or at > times[-1]:
+        raise MeasureError(f"time {at:g} outside the record")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        mid = (low + high) // 2
+        if times[mid] <= at:
+            low = mid
+        else:
+            high = mid
+    span = times[high] - times[low]
+    t = 0.0 if span == 0 else (at - times[low]) / span
+    return values[low] + t * (values[high] - values[low])
+
+
+def count_window(times, bitstream, int_rst, clock, vdd, window=256):
+    """Ones in the window the logic counts.
+
+    The window is the `window` falling clock edges that follow the first
+    falling edge after INT_RST falls, as dsm_test counts them.
+    """
+    half = vdd / 2
+    releases = crossings(times, int_rst, half, rising=False)
+    if not releases:
+        raise MeasureError("INT_RST never falls")
+    release = releases[-1]
+    edges = [t for t in crossings(times, clock, half, rising=False) if t > release]
+    if len(edges) < window + 1:
+        raise MeasureError(f"only {max(len(edges) - 1, 0)} falling edges after release, {window} needed")
+    return sum(1 for t in edges[1:window + 1] if sample(times, bitstream, t) > half)
+
+
+def settling_time(times, values, t0, step, tol=1e-3):
+    """Time from t0 until values stay within tol*|step| of their final value.
+
+    The final value is the mean of the last 5 % of the record, which must
+    itself lie inside the band.
+    """
+    if step == 0:
+        raise MeasureError("step must not be zero")
+    tail = [v for t, v in zip(times, values) if t >= times[-1] - 0.05 * (times[-1] - t0)]
+    final = sum(tail) / len(tail)
+    band = tol * abs(step)
+    if any(abs(v - final) > band for v in tail):
+        raise MeasureError("never settles within the record")
+    last_out = None
+    for t, v in zip(times, values):
+        if t >= t0 and abs(v - final) > band:
+            last_out = t
+    return 0.0 if last_out is None else last_out - t0
+
+
+def phase_margin(freqs, real, imag):
+    """Unity-gain frequency and phase margin of a loop gain T = -A*beta.
+
+    The table holds the loop gain as returned around the loop, so a stable
+    negative-feedback loop starts near 180 degrees of phase at low frequency.
+    """
+    gains = [complex(r, i) for r, i in zip(real, imag)]
+    magnitudes = [abs(g) for g in gains]
+    if magnitudes[0] <= 1:
+        raise MeasureError("loop gain below unity at the lowest frequency")
+    phase, phases = 0.0, []
+    for g in gains:
+        angle = math.degrees(cmath.phase(g))
+        while angle - phase > 180:
+            angle -= 360
+        while angle - phase < -180:
+            angle += 360
+        phases.append(angle)
+        phase = angle
+    for k in range(1, len(freqs)):
+        if magnitudes[k - 1] >= 1 > magnitudes[k]:
+            a, b = math.log10(magnitudes[k - 1]), math.log10(magnitudes[k])
+            t = a / (a - b)
+            unity = 10 ** (math.log10(freqs[k - 1]) + t * (math.log10(freqs[k]) - math.log10(freqs[k - 1])))
+            at_unity = phases[k - 1] + t * (phases[k] - phases[k - 1])
+            start = phases[0]
+            return unity, 180.0 - abs(at_unity - start)
+    raise MeasureError("loop gain never falls to unity")
+
+
+def mean_at(times, values, instants):
+    if not instants:
+        raise MeasureError("no sampling instants")
+    return sum(sample(times, values, t) for t in instants) / len(instants)
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise MeasureError(__doc__)
+    verb, path = argv[1], argv[2]
+    if verb == "count":
+        window = int(argv[argv.index("--window") + 1]) if "--window" in argv else 256
+        vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
+        times, (bits, rst, clock) = read_wrdata(path, 3)
+        print(f"bits_count = {count_window(times, bits, rst, clock, vdd, window)}")
+    elif verb == "settle" and len(argv) >= 5:
+        tol = float(argv[argv.index("--tol") + 1]) if "--tol" in argv else 1e-3
+        times, (values,) = read_wrdata(path, 1)
+        print(f"t_settle_ns = {settling_time(times, values, float(argv[3]), float(argv[4]), tol) * 1e9:.3f}")
+    elif verb == "margin":
+        freqs, (real, imag) = read_wrdata(path, 2)
+        unity, margin = phase_margin(freqs, real, imag)
+        print(f"ugf_mhz = {unity / 1e6:.4f}")
+        print(f"pm_deg = {margin:.3f}")
+    elif verb == "vx" and len(argv) >= 5:
+        times, (vx, clock) = read_wrdata(path, 2)
+        vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
+        t0, t1 = float(argv[3]), float(argv[4])
+        ends = [t for t in crossings(times, clock, vdd / 2, rising=True) if t0 <= t <= t1]
+        print(f"vx_v = {mean_at(times, vx, [t - 2e-9 for t in ends]):.5f}")
+    else:
+        raise MeasureError(__doc__)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        sys.stderr.write(f"measure.py: {error}\n")
+        sys.exit(2)
