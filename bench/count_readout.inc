@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .csparam t_end = {t_stop}
 .csparam vsup = {vdd}
-.tran 5n {t_stop}
+.tran 5n {t_stop} uic
 .control
 set num_threads=1
 save v(bitstream) v(int_rst) v(test_sel) v(pass) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
@@ -13,7 +13,7 @@ let half = vsup/2
 let count = 0
 let weight = 256
 foreach node c8 c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran level find v($node) at=$&t_end
+  meas tran level find v($node) at=$&t_end > /dev/null
   if level > half
     let count = count + weight
   end

@@ -15,7 +15,10 @@
 .param tper = {1/fclk}
 
 * supplies and bench references
-vdd   vdd   0     {vdd}
+* The supply ramps up from zero with PD high and the transient starts with
+* uic: the switched-capacitor core has no DC operating point, and a
+* power-up is what the count benches start from.
+vdd   vdd   0     pwl(0 0 1u {vdd})
 vrs   vrs   0     {vref}
 rrs   vrs   vref  50
 ibs   vdd   ibias {ibias}

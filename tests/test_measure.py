@@ -163,3 +163,38 @@ def test_cli_margin_known(tmp_path):
     assert done.returncode == 0
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(values["pm_deg"]) == pytest.approx(analytic_margin(1000, 1e4, 20e6)[1], abs=0.5)
+
+
+def ready_record(tau_cm, tau_vx, t_pd=1e-6, cycles=120, offset_vx=0.0):
+    times, clock, vref, cm, vx = [], [], [], [], []
+    step = PERIOD / 50
+    for k in range(int(cycles * PERIOD / step)):
+        t = k * step
+        times.append(t)
+        clock.append(VDD if (t % PERIOD) < PERIOD / 2 else 0.0)
+        vref.append(0.6)
+        age = max(t - t_pd, 0.0)
+        cm.append(0.6 + 0.6 * math.exp(-age / tau_cm))
+        vx.append(0.2 + offset_vx + 0.3 * math.exp(-age / tau_vx))
+    return times, clock, vref, cm, vx
+
+
+def test_ready_slower_level_wins():
+    times, clock, vref, cm, vx = ready_record(2e-6, 4e-6)
+    t_fast_cm = measure.ready_time(times, clock, vref, [cm], [vx], 1e-6, VDD)
+    times, clock, vref, cm2, vx2 = ready_record(4e-6, 2e-6)
+    t_fast_vx = measure.ready_time(times, clock, vref, [cm2], [vx2], 1e-6, VDD)
+    # cm band is 10 mV from 0.6 V start: 4 us * ln(60); vx from 0.3 V: 4 us * ln(30)
+    assert t_fast_cm == pytest.approx(4e-6 * math.log(30), abs=PERIOD)
+    assert t_fast_vx == pytest.approx(4e-6 * math.log(60), abs=PERIOD)
+
+
+def test_ready_vx_judged_against_its_own_final():
+    times, clock, vref, cm, vx = ready_record(1e-6, 1e-6, offset_vx=0.05)
+    assert measure.ready_time(times, clock, vref, [cm], [vx], 1e-6, VDD) < 6e-6
+
+
+def test_ready_unsettled_fails():
+    times, clock, vref, cm, vx = ready_record(200e-6, 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_time(times, clock, vref, [cm], [vx], 1e-6, VDD)

@@ -8,6 +8,7 @@
   measure.py settle FILE T0 STEP [--tol 1e-3] settling time of a step
   measure.py margin FILE                     unity-gain frequency and phase margin
   measure.py vx FILE T0 T1                   mean virtual ground at the ends of phi2
+  measure.py ready FILE T_PD                 start-up time of common modes and virtual grounds
 
 FILE holds wrdata pairs (x, y) per vector, as ngspice writes them. Every
 command prints `name = value` lines and exits non-zero on a bad input.
@@ -148,6 +149,36 @@ def mean_at(times, values, instants):
     return sum(sample(times, values, t) for t in instants) / len(instants)
 
 
+def ready_time(times, clock, vref, common_modes, grounds, t_pd, vdd, band=0.01, tail=10):
+    """Time from t_pd until every settled level stays within band.
+
+    Levels are sampled 2 ns before each rising clock edge (the end of phi2).
+    Output common modes must sit within band of vref, virtual grounds within
+    band of their own mean over the last `tail` samples.
+    """
+    ends = [t - 2e-9 for t in crossings(times, clock, vdd / 2, rising=True) if t > t_pd + 2e-9]
+    if len(ends) < 2 * tail:
+        raise MeasureError(f"only {len(ends)} clock cycles after PD falls")
+    errors = [[] for _ in ends]
+    for values in common_modes:
+        for k, t in enumerate(ends):
+            errors[k].append(abs(sample(times, values, t) - sample(times, vref, t)))
+    for values in grounds:
+        samples = [sample(times, values, t) for t in ends]
+        final = sum(samples[-tail:]) / tail
+        for k, v in enumerate(samples):
+            errors[k].append(abs(v - final))
+    if any(e > band for e in errors[-1]):
+        raise MeasureError("levels not settled at the end of the record")
+    last_bad = None
+    for k, row in enumerate(errors):
+        if any(e > band for e in row):
+            last_bad = k
+    if last_bad is None:
+        return ends[0] - t_pd
+    return ends[last_bad + 1] - t_pd
+
+
 def main(argv):
     if len(argv) < 3:
         raise MeasureError(__doc__)
@@ -172,6 +203,18 @@ def main(argv):
         t0, t1 = float(argv[3]), float(argv[4])
         ends = [t for t in crossings(times, clock, vdd / 2, rising=True) if t0 <= t <= t1]
         print(f"vx_v = {mean_at(times, vx, [t - 2e-9 for t in ends]):.5f}")
+    elif verb == "ready" and len(argv) >= 4:
+        vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
+        groups = int(argv[argv.index("--groups") + 1]) if "--groups" in argv else 1
+        times, columns = read_wrdata(path, 2 + 4 * groups)
+        clock, vref = columns[0], columns[1]
+        common_modes, grounds = [], []
+        for g in range(groups):
+            cm1, cm2, vx1, vx2 = columns[2 + 4 * g: 6 + 4 * g]
+            common_modes += [cm1, cm2]
+            grounds += [vx1, vx2]
+        t_ready = ready_time(times, clock, vref, common_modes, grounds, float(argv[3]), vdd)
+        print(f"t_ready_us = {t_ready * 1e6:.3f}")
     else:
         raise MeasureError(__doc__)
 

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# spice_run.py  Count decks for command benches, run side by side
+# ----------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+def signoff_env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set: run this from a signoff command bench")
+    return value
+
+
+def count_deck(title, params):
+    """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
+    lines = [title,
+             f".include {signoff_env('SIGNOFF_HEADER')}",
+             f".include {signoff_env('SIGNOFF_NETLIST')}"]
+    lines += [f".param {name} = {value}" for name, value in params.items()]
+    lines += [f'.model dsm_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/dsm_test"]',
+              f".include {ROOT}/bench/dsm_top.inc",
+              f".include {ROOT}/bench/count_readout.inc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder, deck):
+    os.makedirs(folder, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+
+
+def start(folder):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    log = open(os.path.join(folder, "run.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                            stdout=log, stderr=subprocess.STDOUT)
+
+
+def figures(folder):
+    found = {}
+    with open(os.path.join(folder, "run.log")) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run_all(jobs):
+    """Run {name: (folder, deck)} side by side and return {name: figures}."""
+    running = {}
+    for name, (folder, deck) in jobs.items():
+        prepare(folder, deck)
+        running[name] = (folder, start(folder))
+    results, failed = {}, []
+    for name, (folder, process) in running.items():
+        if process.wait() != 0:
+            failed.append(f"{name} (exit {process.returncode}, see {folder}/run.log)")
+            continue
+        results[name] = figures(folder)
+    if failed:
+        raise RunError("ngspice failed: " + ", ".join(failed))
+    return results
