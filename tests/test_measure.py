@@ -152,7 +152,21 @@ def test_cli_garbled_file_fails():
 
 
 def test_cli_short_row_fails():
-    assert run_tool("settle", os.path.join(CASES, "short_row_wrdata.txt"), "0", "1").returncode != 0
+    assert run_tool("settle", os.path.join(CASES, "short_row_wrdata.txt"), "0.2").returncode != 0
+
+
+def test_cli_settle_last_phase(tmp_path):
+    tau, t0, width = 8e-9, 300e-9, 230e-9
+    times = [k * 0.25e-9 for k in range(2400)]
+    phi2 = [VDD if t0 <= t < t0 + width + 3e-9 else 0.0 for t in times]
+    phi2e = [VDD if t0 <= t < t0 + width else 0.0 for t in times]
+    values = [0.1 if t < t0 else -0.1 + 0.2 * math.exp(-(t - t0) / tau) for t in times]
+    path = tmp_path / "settle.txt"
+    write_wrdata(path, times, values, phi2, phi2e)
+    done = run_tool("settle", str(path), "0.2")
+    assert done.returncode == 0, done.stderr
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(values["t_settle_ns"]) == pytest.approx(tau * math.log(1000) * 1e9, rel=0.02)
 
 
 def test_cli_margin_known(tmp_path):

@@ -5,7 +5,7 @@
 """Measurements on ngspice `wrdata` output.
 
   measure.py count FILE [--window 256]       ones in the count window, from the bitstream
-  measure.py settle FILE T0 STEP [--tol 1e-3] settling time of a step
+  measure.py settle FILE STEP [--tol 1e-3]    settling time in the last phi2 of the record
   measure.py margin FILE                     unity-gain frequency and phase margin
   measure.py vx FILE T0 T1                   mean virtual ground at the ends of phi2
   measure.py ready FILE T_PD                 start-up time of common modes and virtual grounds
@@ -113,6 +113,17 @@ def settling_time(times, values, t0, step, tol=1e-3):
     return 0.0 if last_out is None else last_out - t0
 
 
+def last_phase(times, phase, early, vdd):
+    """Start and end of the last complete phase: phase rising to early falling."""
+    rises = crossings(times, phase, vdd / 2, rising=True)
+    falls = crossings(times, early, vdd / 2, rising=False)
+    for t0 in reversed(rises):
+        ends = [t for t in falls if t > t0]
+        if ends:
+            return t0, ends[0]
+    raise MeasureError("no complete phase in the record")
+
+
 def phase_margin(freqs, real, imag):
     """Unity-gain frequency and phase margin of a loop gain T = -A*beta.
 
@@ -188,10 +199,17 @@ def main(argv):
         vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
         times, (bits, rst, clock) = read_wrdata(path, 3)
         print(f"bits_count = {count_window(times, bits, rst, clock, vdd, window)}")
-    elif verb == "settle" and len(argv) >= 5:
+    elif verb == "settle" and len(argv) >= 4:
         tol = float(argv[argv.index("--tol") + 1]) if "--tol" in argv else 1e-3
-        times, (values,) = read_wrdata(path, 1)
-        print(f"t_settle_ns = {settling_time(times, values, float(argv[3]), float(argv[4]), tol) * 1e9:.3f}")
+        vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
+        times, (values, phi2, phi2e) = read_wrdata(path, 3)
+        t0, t1 = last_phase(times, phi2, phi2e, vdd)
+        inside = [(t, v) for t, v in zip(times, values) if t0 <= t <= t1]
+        if len(inside) < 10:
+            raise MeasureError("too few points inside the phase")
+        settle = settling_time([t for t, _ in inside], [v for _, v in inside], t0, float(argv[3]), tol)
+        print(f"t_settle_ns = {settle * 1e9:.3f}")
+        print(f"phase_ns = {(t1 - t0) * 1e9:.3f}")
     elif verb == "margin":
         freqs, (real, imag) = read_wrdata(path, 2)
         unity, margin = phase_margin(freqs, real, imag)

@@ -1,0 +1,68 @@
+* ----------------------------------------------------------------------------
+* settling.sp  First-integrator settling for the largest step
+* ----------------------------------------------------------------------------
+* The integrators start under reset with their clocks running. After the
+* release one cycle of zero input with bit = 1 takes y1 to -0.1 V, and the
+* next cycle of +FS with bit = 0 steps it by 2*a1*FS = +0.2 V, the largest
+* step. tools/measure.py times that second phi2. integ2 is the load.
+
+.include $ROOT/spice/ota1.spice
+.include $ROOT/spice/ota2.spice
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+
+.param tper   = {1/fclk}
+.param ncyc   = 64
+.param t_rel  = {(ncyc + 0.25)*tper}
+.param t_u    = {(ncyc + 1.25)*tper}
+.param t_bit  = {(ncyc + 1.75)*tper}
+.param t_stop = {(ncyc + 2.6)*tper}
+.param fs     = {5/6*vref}
+
+* supplies, references and clock
+* uic from a supply ramp: the switched-capacitor core has no operating point
+vdd   vdd   0     pwl(0 0 1u {vdd})
+vrs   vrs   0     {vref}
+rrs   vrs   vref  50
+ibs   vdd   ibias {ibias}
+rbs   vdd   ibias 1meg
+vck   cks   0     pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+rck   cks   clk   50
+vpd   pd    0     pwl(0 {vdd} 1.2u {vdd} 1.201u 0)
+vrst  int_rst 0   pwl(0 {vdd} {t_rel} {vdd} {t_rel+1n} 0)
+vsel  test_sel 0  0
+
+* input steps from 0 to +FS through 1 kOhm per side
+vip   vips  0     pwl(0 {vdd/2} {t_u} {vdd/2} {t_u+1n} {vdd/2 + fs/2})
+vin   vins  0     pwl(0 {vdd/2} {t_u} {vdd/2} {t_u+1n} {vdd/2 - fs/2})
+rip   vips  vinp  1k
+rin   vins  vinn  1k
+
+* decision: 1 for the first cycle after release, 0 for the second
+vbit  bit   0     pwl(0 {vdd} {t_bit} {vdd} {t_bit+1n} 0)
+vbitb bitb  0     pwl(0 0 {t_bit} 0 {t_bit+1n} {vdd})
+
+xclk  clk pd int_rst test_sel phi1 phi1e phi2 phi2b phi2e phic rst seln selt vdd 0 clkgen
+xbias ibias pd ib1 ib2 vdd 0 bias
+xcm   vref pd vcmi vdd 0 vcmi
+xtd   vref selt vtn 0 testdiv
+xi1   vinp vinn vtn vref vcmi y1p y1n ib1 bit bitb
++     phi1 phi1e phi2 phi2b phi2e rst seln selt vdd 0 integ1
+xi2   y1p y1n vref vcmi y2p y2n ib2 bit bitb
++     phi1 phi1e phi2 phi2b phi2e rst vdd 0 integ2
+ccmp  y2p  0 20f
+ccmn  y2n  0 20f
+
+.tran 2n {t_stop} uic
+.control
+set num_threads=1
+save v(y1p) v(y1n) v(phi2) v(phi2e) v(xi1.sip) v(xi1.sin) v(clk)
+run
+let y1d = v(y1p) - v(y1n)
+let vx1 = (v(xi1.sip) + v(xi1.sin))/2
+meas tran vx1_v find vx1 when v(phi2e)=0.5 fall=last
+meas tran y1_end find y1d when v(phi2e)=0.5 fall=last
+print vx1_v y1_end
+wrdata settling.txt y1d v(phi2) v(phi2e)
+.endc
+.end

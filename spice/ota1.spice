@@ -1,0 +1,67 @@
+* ----------------------------------------------------------------------------
+* ota1.spice  First-stage fully differential Miller OTA
+* ----------------------------------------------------------------------------
+
+.subckt ota1 vip vin vop von ib vcmo phi1 phi2 vdd vss
+xcore  vip vin vop von ib cmc vdd vss ota1_core
+xcmfb  vop von ib vcmo cmc phi1 phi2 vdd vss ota1_cmfb
+.ends ota1
+
+* The two halves meet only at the control node cmc, where the loop bench
+* breaks the common-mode loop.
+.subckt ota1_core vip vin vop von ib cmc vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias and first stage
+* ----------------------------------------------------------------------------
+xmref  ib   ib   vdd  vdd  sg13_lv_pmos w=24u    l=1u ng=5   ; IC=2    L=1   ID=10u, reference diode
+xmtail tail ib   vdd  vdd  sg13_lv_pmos w=96u    l=1u ng=20  ; IC=2    L=1   ID=40u, tail
+xm1    n1p  vip  tail vdd  sg13_lv_pmos w=180u   l=1u ng=20  ; IC=0.53 L=1   ID=20u, pair
+xm2    n1n  vin  tail vdd  sg13_lv_pmos w=180u   l=1u ng=20  ; IC=0.53 L=1   ID=20u, pair
+xm3    n1p  nb   vss  vss  sg13_lv_nmos w=12.8u  l=4u ng=4   ; IC=7.7  L=4   ID=20u, load
+xm4    n1n  nb   vss  vss  sg13_lv_nmos w=12.8u  l=4u ng=4   ; IC=7.7  L=4   ID=20u, load
+
+* Load bias. The CMFB control node cmc sets part of the current of the load
+* diode, so raising cmc lowers the load current, raises the first-stage
+* outputs and lowers the output common mode.
+xmnb   nb   nb   vss  vss  sg13_lv_nmos w=3.2u   l=4u        ; IC=7.7  L=4   ID=5u, load diode
+xmfix  nb   ib   vdd  vdd  sg13_lv_pmos w=8u     l=1u ng=2   ; IC=2    L=1   ID=3.4u, fixed part
+xmpc   nb   cmc  vdd  vdd  sg13_lv_pmos w=3.6u   l=1u        ; IC=2    L=1   ID=1.5u, CMFB part
+
+* ----------------------------------------------------------------------------
+* Second stage and compensation
+* ----------------------------------------------------------------------------
+xm5    vop  n1p  vss  vss  sg13_lv_nmos w=10u    l=0.5u ng=2 ; IC=3    L=0.5 ID=44u, second stage
+xm6    von  n1n  vss  vss  sg13_lv_nmos w=10u    l=0.5u ng=2 ; IC=3    L=0.5 ID=44u, second stage
+xm7    vop  ib   vdd  vdd  sg13_lv_pmos w=105.6u l=1u ng=22  ; IC=2    L=1   ID=44u, source
+xm8    von  ib   vdd  vdd  sg13_lv_pmos w=105.6u l=1u ng=22  ; IC=2    L=1   ID=44u, source
+
+xrzp   n1p  zp   vss  rppd w=1u l=9u                         ; 2.4 kOhm, zero past the second pole
+xrzn   n1n  zn   vss  rppd w=1u l=9u
+xccp   zp   vop  cap_cmim w=47.6u l=47.6u                    ; 3.4 pF
+xccn   zn   von  cap_cmim w=47.6u l=47.6u
+
+.ends ota1_core
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+.subckt ota1_cmfb vop von ib vcmo cmc phi1 phi2 vdd vss
+
+* cmc settles to v(ib) + vocm - vcmo, so Cr is refreshed between vcmo and ib
+* in phi2 and shares its charge with the sense capacitors in phi1.
+xcsp   vop  cmc  cap_cmim w=8.2u   l=8.2u                    ; Cs, 100 fF
+xcsn   von  cmc  cap_cmim w=8.2u   l=8.2u
+xcrp   crtp crbp cap_cmim w=5.8u   l=5.8u                    ; Cr, 50 fF
+xcrn   crtn crbn cap_cmim w=5.8u   l=5.8u
+
+xs1p   vop  crtp phi1 vdd vdd vss swboot k=0.25
+xs2p   cmc  crbp phi1 vdd vdd vss swboot k=0.25
+xs3p   vcmo crtp phi2 vdd vdd vss swboot k=0.25
+xs4p   ib   crbp phi2 vdd vdd vss swboot k=0.25
+xs1n   von  crtn phi1 vdd vdd vss swboot k=0.25
+xs2n   cmc  crbn phi1 vdd vdd vss swboot k=0.25
+xs3n   vcmo crtn phi2 vdd vdd vss swboot k=0.25
+xs4n   ib   crbn phi2 vdd vdd vss swboot k=0.25
+
+.ends ota1_cmfb

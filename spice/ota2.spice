@@ -1,0 +1,64 @@
+* ----------------------------------------------------------------------------
+* ota2.spice  Second-stage fully differential Miller OTA
+* ----------------------------------------------------------------------------
+* A quarter of ota1 in currents, widths and Cc, with the same lengths. The
+* CMFB capacitors are half of ota1's, to keep switch charge injection small
+* beside them.
+
+.subckt ota2 vip vin vop von ib vcmo phi1 phi2 vdd vss
+xcore  vip vin vop von ib cmc vdd vss ota2_core
+xcmfb  vop von ib vcmo cmc phi1 phi2 vdd vss ota2_cmfb
+.ends ota2
+
+.subckt ota2_core vip vin vop von ib cmc vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias and first stage
+* ----------------------------------------------------------------------------
+xmref  ib   ib   vdd  vdd  sg13_lv_pmos w=6u     l=1u ng=5   ; IC=2    L=1   ID=2.5u, reference diode
+xmtail tail ib   vdd  vdd  sg13_lv_pmos w=24u    l=1u ng=20  ; IC=2    L=1   ID=10u, tail
+xm1    n1p  vip  tail vdd  sg13_lv_pmos w=45u    l=1u ng=5   ; IC=0.53 L=1   ID=5u, pair
+xm2    n1n  vin  tail vdd  sg13_lv_pmos w=45u    l=1u ng=5   ; IC=0.53 L=1   ID=5u, pair
+xm3    n1p  nb   vss  vss  sg13_lv_nmos w=3.2u   l=4u        ; IC=7.7  L=4   ID=5u, load
+xm4    n1n  nb   vss  vss  sg13_lv_nmos w=3.2u   l=4u        ; IC=7.7  L=4   ID=5u, load
+
+* load bias, cmc acts as in ota1
+xmnb   nb   nb   vss  vss  sg13_lv_nmos w=0.8u   l=4u        ; IC=7.7  L=4   ID=1.25u, load diode
+xmfix  nb   ib   vdd  vdd  sg13_lv_pmos w=1.7u   l=1u ng=2   ; IC=2    L=1   ID=0.72u, fixed part
+xmpc   nb   cmc  vdd  vdd  sg13_lv_pmos w=0.9u   l=1u        ; IC=2    L=1   ID=0.38u, CMFB part
+
+* ----------------------------------------------------------------------------
+* Second stage and compensation
+* ----------------------------------------------------------------------------
+xm5    vop  n1p  vss  vss  sg13_lv_nmos w=2.5u   l=0.5u      ; IC=3    L=0.5 ID=11u, second stage
+xm6    von  n1n  vss  vss  sg13_lv_nmos w=2.5u   l=0.5u      ; IC=3    L=0.5 ID=11u, second stage
+xm7    vop  ib   vdd  vdd  sg13_lv_pmos w=26.4u  l=1u ng=22  ; IC=2    L=1   ID=11u, source
+xm8    von  ib   vdd  vdd  sg13_lv_pmos w=26.4u  l=1u ng=22  ; IC=2    L=1   ID=11u, source
+
+xrzp   n1p  zp   vss  rppd w=1u l=36.5u                      ; 9.5 kOhm
+xrzn   n1n  zn   vss  rppd w=1u l=36.5u
+xccp   zp   vop  cap_cmim w=23.8u  l=23.8u                   ; 0.85 pF
+xccn   zn   von  cap_cmim w=23.8u  l=23.8u
+
+.ends ota2_core
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+.subckt ota2_cmfb vop von ib vcmo cmc phi1 phi2 vdd vss
+
+xcsp   vop  cmc  cap_cmim w=5.8u   l=5.8u                    ; Cs, 50 fF
+xcsn   von  cmc  cap_cmim w=5.8u   l=5.8u
+xcrp   crtp crbp cap_cmim w=4.1u   l=4.1u                    ; Cr, 25 fF
+xcrn   crtn crbn cap_cmim w=4.1u   l=4.1u
+
+xs1p   vop  crtp phi1 vdd vdd vss swboot k=0.25
+xs2p   cmc  crbp phi1 vdd vdd vss swboot k=0.25
+xs3p   vcmo crtp phi2 vdd vdd vss swboot k=0.25
+xs4p   ib   crbp phi2 vdd vdd vss swboot k=0.25
+xs1n   von  crtn phi1 vdd vdd vss swboot k=0.25
+xs2n   cmc  crbn phi1 vdd vdd vss swboot k=0.25
+xs3n   vcmo crtn phi2 vdd vdd vss swboot k=0.25
+xs4n   ib   crbn phi2 vdd vdd vss swboot k=0.25
+
+.ends ota2_cmfb
