@@ -11,20 +11,20 @@
 .csparam vsup = {vdd}
 vdd  vdd  0 {vdd}
 vclk clk  0 pulse(0 {vdd} 20n 1n 1n {tper/2-1n} {tper})
+xoff off  clk vdd 0 swinv
 
-.subckt swtest clk vdd level=0
+.subckt swtest off vdd level=0
 vin  in  0   {level}
 vout out 0   {level + 1m}
-xsw  in  out clk vdd vdd 0 swboot
-cg   clk 0   5f
+xsw  in  out off vdd 0 swboot
 .ends
 
-x0 clk vdd swtest level=0
-x1 clk vdd swtest level=0.29
-x2 clk vdd swtest level=0.45
-x3 clk vdd swtest level=0.6
-x4 clk vdd swtest level=0.79
-x5 clk vdd swtest level={vdd}
+x0 off vdd swtest level=0
+x1 off vdd swtest level=0.29
+x2 off vdd swtest level=0.45
+x3 off vdd swtest level=0.6
+x4 off vdd swtest level=0.79
+x5 off vdd swtest level={vdd}
 
 .tran 0.5n {2*tper+20n}
 .control

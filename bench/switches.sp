@@ -14,12 +14,13 @@ vclk  clk  0 pulse(0 {vdd} 20n 1n 1n {tper/2-1n} {tper})
 vclkb clkb 0 pulse({vdd} 0 20n 1n 1n {tper/2-1n} {tper})
 vrf   vref 0 {vref}
 xvb   clk vref gvr vdd 0 vrefboost
+xoff  off  clk vdd 0 swinv
 cgvr  gvr  0 20f
 
-.subckt boot clk vdd level=0 k=1
+.subckt boot off vdd level=0 k=1
 vin  in  0 {level}
 vout out 0 {level + 1m}
-xsw  in  out clk vdd vdd 0 swboot k={k}
+xsw  in  out off vdd 0 swboot k={k}
 .ends
 
 .subckt nsw gate level=0 w=1u l=0.13u
@@ -34,20 +35,20 @@ xm   out gate vdd vdd sg13_lv_pmos w={w} l=0.13u
 .ends
 
 * input sampling, 0.29 to 0.79 V, 5-unit and fixed-unit switches
-xi1  clk vdd boot level=0.29 k=2
-xi2  clk vdd boot level=0.54 k=2
-xi3  clk vdd boot level=0.79 k=2
-xi4  clk vdd boot level=0.79 k=1
+xi1  off vdd boot level=0.29 k=2
+xi2  off vdd boot level=0.54 k=2
+xi3  off vdd boot level=0.79 k=2
+xi4  off vdd boot level=0.79 k=1
 
 * DAC to VREF, both integrators
-xd1  clk vdd boot level={vref} k=2
-xd2  clk vdd boot level={vref} k=1
+xd1  off vdd boot level={vref} k=2
+xd2  off vdd boot level={vref} k=1
 
 * integ2 sampling and CMFB at the outputs, 0.45 to 0.75 V
-xs1  clk vdd boot level=0.45 k=1
-xs2  clk vdd boot level=0.75 k=1
-xc1  clk vdd boot level=0.45 k=0.25
-xc2  clk vdd boot level=0.75 k=0.25
+xs1  off vdd boot level=0.45 k=1
+xs2  off vdd boot level=0.75 k=1
+xc1  off vdd boot level=0.45 k=0.25
+xc2  off vdd boot level=0.75 k=0.25
 
 * DAC to VSS, fixed unit to VDD, fixed units to VREF
 xz1  clk  nsw level=0 w=2u

@@ -15,4 +15,9 @@ xi2   y1p y1n vref vcmi y2p y2n ib2 bit bitb
 +     phi1 phi1e phi2 phi2b phi2e rst vdd vss integ2
 xcmp  y2p y2n phic rst bit bitb bitstream vdd vss comparator
 
+* VREF decoupling. The DAC switches draw their charge from VREF a few ns
+* after each clock edge, and 10 pF keeps the pin within a few mV of the
+* bench reference through its 50 Ohm.
+xcvr  vref vss cap_cmim w=81.6u l=81.6u
+
 .ends dsm_core

@@ -55,13 +55,20 @@ xcsn   von  cmc  cap_cmim w=8.2u   l=8.2u
 xcrp   crtp crbp cap_cmim w=5.8u   l=5.8u                    ; Cr, 50 fF
 xcrn   crtn crbn cap_cmim w=5.8u   l=5.8u
 
-xs1p   vop  crtp phi1 vdd vdd vss swboot k=0.25
-xs2p   cmc  crbp phi1 vdd vdd vss swboot k=0.25
-xs3p   vcmo crtp phi2 vdd vdd vss swboot k=0.25
-xs4p   ib   crbp phi2 vdd vdd vss swboot k=0.25
-xs1n   von  crtn phi1 vdd vdd vss swboot k=0.25
-xs2n   cmc  crbn phi1 vdd vdd vss swboot k=0.25
-xs3n   vcmo crtn phi2 vdd vdd vss swboot k=0.25
-xs4n   ib   crbn phi2 vdd vdd vss swboot k=0.25
+* Outputs swing 0.45 to 0.75 V, so their switches are bootstrapped. The
+* control node, ib and vcmo sit near 0.6 to 0.75 V at every corner, so
+* their switches share boosted gate phases (VREF + VDD).
+xcs    offs phi1 vdd vss swinv
+xvb1   phi1 vcmo gb1 vdd vss vrefboost
+xvb2   phi2 vcmo gb2 vdd vss vrefboost
+
+xs1p   vop  crtp offs vdd vss swboot k=0.25
+xs2p   crbp gb1  cmc  vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
+xs3p   crtp gb2  vcmo vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
+xs4p   crbp gb2  ib   vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
+xs1n   von  crtn offs vdd vss swboot k=0.25
+xs2n   crbn gb1  cmc  vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
+xs3n   crtn gb2  vcmo vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
+xs4n   crbn gb2  ib   vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
 
 .ends ota1_cmfb

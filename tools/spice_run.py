@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import shutil
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -25,6 +24,7 @@ def signoff_env(name):
 def count_deck(title, params):
     """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
     lines = [title,
+             ".option method=gear",
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
@@ -35,10 +35,21 @@ def count_deck(title, params):
     return "\n".join(lines) + "\n"
 
 
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def spiceinit():
+    """The kit's device models and the run settings that signoff's own decks get."""
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7"]
+    lines += [f"osdi {os.path.join(osdi, name)}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
 def prepare(folder, deck):
     os.makedirs(folder, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(spiceinit())
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
 

@@ -1,0 +1,102 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  Design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=============================
+Hoopoe-Delta design notes
+=============================
+
+Each note below records a failure met while the blocks were designed and
+simulated, its cause and the fix that is now in the design.
+
+1. OTAs
+=======
+
+1.1 Common-mode loop sign
+   Driving the first-stage NMOS load gates from the CMFB control node gave
+   positive common-mode feedback, because the second stage inverts. The
+   control node now drives a small PMOS that feeds the load diode, which
+   adds the missing inversion.
+
+1.2 Load flicker noise
+   With a fixed load current the loads' input-referred flicker noise falls
+   as 1/L², so loads of 2 um or less outweighed a 180 um² input pair. The
+   first-stage loads use L = 4 um.
+
+1.3 Floating nodes in DC benches
+   The plates between open CMFB switches float, so operating points failed
+   at slow and after small edits, and ngspice fell back to a transient
+   start without saying so. The OTA benches set ``gshunt=1e-12`` and print
+   ``op_ok``, their own convergence check.
+
+1.4 Gate leakage of the input pair
+   Biasing the virtual grounds through 1 GOhm moved them by 90 mV, which is
+   about 90 pA of gate leakage per side into the 180 um² pair at tt. The
+   benches hold the inputs through a 1 MH choke instead. In the integrator
+   the same leakage only moves the settled virtual ground, by
+   I/(fclk·Cs1), about 20 uV.
+
+1.5 Output common-mode error
+   Channel-length modulation between the fixed bias PMOS and the diodes
+   left 12 mV of output common-mode error at slow. The control PMOS now
+   carries a larger share of the load-diode current (1.5 uA) and the fixed
+   PMOS was trimmed, which brings the error within 2.5 mV.
+
+2. Comparator
+=============
+
+2.1 Hysteresis
+   The SR latch loaded the StrongARM outputs unequally, depending on the
+   state it held, which gave about 6 mV of hysteresis. Two inverters per
+   side now isolate the core from the latch.
+
+2.2 Offset
+   The cross-coupled NMOS pair (1 um x 0.13 um) contributed nearly as much
+   offset as the input pair, for 8.5 mV sigma. The input pair is now
+   5.35/0.3 and the cross-coupled NMOS 2.06/0.3, for 4.3 mV sigma over 20
+   samples at tt.
+
+2.3 Kickback
+   The tail switch's fast edge kicked 60 mV of common mode onto the inputs
+   through the 1 kOhm bench source. A 0.5 um tail switch brought it to
+   37 mV, which settles within 3 ns.
+
+3. Clock generator
+==================
+
+3.1 Slow output edges
+   Output inverters driven straight from the RC delay nodes gave 5.9 ns
+   edges and only 0.6 ns of phic delay. NOR start gates with a small
+   restoring inverter ahead of each driver give 1.7 ns edges.
+
+4. Core and benches
+===================
+
+4.1 No DC operating point
+   The switched-capacitor core has floating nodes in every phase, so the
+   operating point of the whole modulator failed and became a transient
+   start with metastable latches. The core benches ramp the supply from
+   zero with PD high and start the transient with ``uic``, which is the
+   power-up the count benches need anyway.
+
+4.2 Time step too small at VREF
+   With the trapezoidal method the core stopped at the first clock edges
+   after PD fell (time step too small at ``vref``). All core runs use
+   ``method=gear``.
+
+4.3 Simulation time
+   The first full core took about 3 ms for each Newton iteration and about
+   1,700 iterations a clock cycle, so a count run of 330 cycles would have
+   taken over 30 minutes. Three changes cut it: the bootstrapped switch
+   lost its own enable NAND (one shared gate per switch group drives the
+   ``off`` input of every switch in it), the CMFB switches at the control
+   node, ib and VCMO became NMOS switches on shared VREF + VDD gate phases
+   (only the output-side switches stay bootstrapped), and ``xtrtol`` is set
+   to 7, because ngspice otherwise cuts ``trtol`` to 1 wherever the d_cosim
+   bridges are present.
+
+4.4 Cells with helper subcircuits
+   signoff takes only the subcircuit named after a listed cell from its
+   file, so gates defined beside ``swboot`` were missing from the decks.
+   Every gate the switches use is a cell of its own (``swnand``,
+   ``swinv``, ``nor2x1``).

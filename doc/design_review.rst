@@ -1,0 +1,128 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=====================================
+Hoopoe-Delta design review findings
+=====================================
+
+1. Findings of the first review
+===============================
+
+The plan was reviewed before any design work by working concrete cases
+through it by hand. Each finding below names its failing case, its
+severity, the fix carried into the design and the bench or run that covers
+it. Benches are named as in ``signoff/dsm.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fixed unit of Cs1 at VSS puts the first virtual ground near
+       0 V (-0.06 V at fast), so the PMOS pair leaves saturation.
+     - blocker
+     - The fixed unit goes to VDD through a PMOS, and VCMI = (7/12)·VREF
+       comes from an rppd divider.
+     - ``testmode``, ``convert``, ``settling`` and ``startup`` print the
+       first virtual ground (``vx1_v``); ``ota1_dc`` and ``ota1_loop``
+       bias the pair at the plan's Vx.
+   * - R2
+     - The non-DAC units of Cs2 had no phi2 level, and VSS or VDD kills
+       OTA2.
+     - serious
+     - Those units go to VREF through vrefboost-gated NMOS switches.
+     - ``testmode`` and ``convert`` print ``vx2_v``.
+   * - R3
+     - A short-channel second stage drives the PMOS pair into triode.
+     - serious
+     - Second stage and first-stage loads use L of 0.5 um or more (the
+       loads use 4 um).
+     - ``ota1_dc`` prints the pair's VSD - VDSsat (``vsd_margin_mv``) at
+       every corner.
+   * - R4
+     - SC CMFB transmission gates sit in their dead band at slow.
+     - serious
+     - No transmission gate between 0.35 V and VDD - 0.35 V. CMFB
+       switches are bootstrapped, and Cr is at least Cs/4.
+     - ``switches`` (each switch kind at -3, 0 and +3 sigma of threshold),
+       ``startup``, ``ota1_loop`` and ``ota2_loop`` (``cm_pm_deg``).
+   * - R5
+     - The count could start before the analog had started.
+     - serious
+     - The logic holds INT_RST for 64 clocks after PD falls.
+     - ``startup`` (within 24 us) and the count benches in the tester's
+       order.
+   * - R6
+     - Raising TEST_EN after the RST_N pulse counted the wrong mode.
+     - serious
+     - A change of the retimed TEST_EN restarts a 32-clock hold.
+     - ``testmode`` raises TEST_EN after the pulse at every corner;
+       ``logic`` checks the hold.
+   * - R7
+     - Two RST_N synchronisers could release the integrators and the count
+       window a cycle apart.
+     - serious
+     - One synchroniser in dsm_test drives INT_RST and opens the window
+       from the same edge.
+     - ``agreement``, with the model started from the same edge.
+   * - R8
+     - CI time: five transfer levels in one process reached the run limit.
+     - blocker
+     - Four transfer levels run as four parallel ngspice processes, and no
+       step limit below 5 ns is set.
+     - ``transfer``; the CI wall time and the longest run are recorded in
+       the README.
+   * - R9
+     - Settling at 60 degrees of phase margin was estimated with a
+       single-pole formula.
+     - serious
+     - OTA1 aims at 65 to 75 degrees in the phi2 configuration and
+       beta·GBW of at least 9 MHz at every corner.
+     - ``settling`` and ``ota1_loop`` at every corner.
+   * - R10
+     - The 8-bit cycle counter wrapped and TEST_PASS was a pulse.
+     - minor
+     - A done flop freezes both counts and holds TEST_PASS.
+     - ``logic``.
+   * - R11
+     - The bootstrapped-switch stress rule could not hold as written.
+     - minor
+     - The rule is gate-to-channel and junction voltages within VDD.
+     - ``swboot`` with inputs at both rails (``stress_max``) at every
+       corner.
+   * - R12
+     - kT/C at 85 C used the typical capacitor.
+     - minor
+     - The noise budget is quoted at the fast corner.
+     - ``model`` reads the capacitor values at each corner.
+
+2. Findings of the second review
+================================
+
+The second review read the plan and the specification again. Its case
+below held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The start-up hold began only on a retimed PD fall. With PD tied low
+       and a RST_N pulse, or with PD pulsed while CLK was stopped, the
+       window opened before the OTAs were ready.
+     - serious
+     - RST_N low or PD high now sets the retimed stop and the 64-clock
+       hold asynchronously, and both are released through the one
+       synchroniser.
+     - ``logic`` (both cases)
