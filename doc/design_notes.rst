@@ -100,3 +100,25 @@ simulated, its cause and the fix that is now in the design.
    file, so gates defined beside ``swboot`` were missing from the decks.
    Every gate the switches use is a cell of its own (``swnand``,
    ``swinv``, ``nor2x1``).
+
+4.5 Time step too small
+   With the whole core, ngspice stopped at a phase edge, 18 to 20 ns after a
+   clock edge, with "timestep too small" and node ``vref`` named, at random
+   times between 1.5 and 54 us. The integrators alone failed the same way,
+   so neither the comparator nor the logic bridges caused it. Tighter
+   tolerances (reltol 1e-4 or 3e-4), ngspice's ``cshunt`` (a capacitor from
+   every node to ground), 1 Ohm between VREF and each block, ideal resistors
+   in place of the rppd dividers and a plain capacitor in place of the cmim
+   model each moved the stop to another time but none removed it. First-order
+   integration (gear with ``maxord=1``, backward Euler) ran through every
+   scratch case that had stopped, at about twice the time points, so every
+   run now uses it, with cshunt = 10 fF as an estimated wire load on every
+   node. The device that makes second-order integration fail was not found.
+
+4.6 Virtual-ground reset switch miswired
+   The NMOS that shorts the two virtual grounds during reset was written
+   with its gate and source exchanged (``sip sin rst``), so in reset it fed
+   current from the reset line into one virtual ground, the outputs sat 56 mV
+   apart at 0.43 V common mode, and after release it leaked the virtual
+   ground towards the low reset line. The instance reads ``sip rst sin`` in
+   both integrators.

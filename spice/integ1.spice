@@ -72,7 +72,7 @@ xota  sip  sin  vop  von  ib  vref phi1 phi2 vdd vss ota1
 * reset shorts the outputs and the virtual grounds, which clears the
 * differential charge of Cint1 and leaves the common mode to the CMFB
 xrso  vop  von  offr vdd vss swboot k=1
-xrsi  sip  sin  rst  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, virtual grounds
+xrsi  sip  rst  sin  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, virtual grounds
 
 * estimated wire loads
 cwtp  tpp  vss  30f

@@ -58,7 +58,7 @@ xton  tpn  phi2e sip  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=
 xota  sip  sin  vop  von  ib  vref phi1 phi2 vdd vss ota2
 
 xrso  vop  von  offr  vdd vss swboot k=1
-xrsi  sip  sin  rst  vss  sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, virtual grounds
+xrsi  sip  rst  sin  vss  sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, virtual grounds
 
 * estimated wire loads
 cwtp  tpp  vss  10f
