@@ -32,5 +32,4 @@ meas tran y1_min min y1d from=$&release to=$&t_end
 meas tran y2_max max y2d from=$&release to=$&t_end
 meas tran y2_min min y2d from=$&release to=$&t_end
 print count pass t_window vx1_v vx2_v y1_max y1_min y2_max y2_min
-wrdata count_run.txt v(bitstream) v(int_rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(clk)
 .endc

@@ -31,7 +31,7 @@ rck   cks   clk   50
 * control pins
 vpd   pd    0     pwl(0 {vdd} {t_pd} {vdd} {t_pd+1n} 0)
 vrst  rst_n 0     pwl(0 {vdd} {t_rst} {vdd} {t_rst+1n} 0 {t_rel} 0 {t_rel+1n} {vdd})
-vten  test_en 0   pwl(0 0 {t_ten} 0 {t_ten+1n} {t_ten > 0 ? vdd : 0})
+vten  test_en 0   pwl(0 0 {max(t_ten, 1n)} 0 {max(t_ten, 1n) + 1n} {t_ten > 0 ? vdd : 0})
 
 * normal input around VDD/2 through 1 kOhm per side
 vip   vips  0     {vdd/2 + vdiff/2}

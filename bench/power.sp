@@ -21,7 +21,7 @@
 .tran 5n {t_stop} uic
 .control
 set num_threads=1
-save v(int_rst) i(vdd) i(vrs)
+save v(int_rst) v(bitstream) v(clk) i(vdd) i(vrs)
 run
 let half = vsup/2
 meas tran release when v(int_rst)=$&half fall=last

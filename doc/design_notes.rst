@@ -106,14 +106,18 @@ simulated, its cause and the fix that is now in the design.
    clock edge, with "timestep too small" and node ``vref`` named, at random
    times between 1.5 and 54 us. The integrators alone failed the same way,
    so neither the comparator nor the logic bridges caused it. Tighter
-   tolerances (reltol 1e-4 or 3e-4), ngspice's ``cshunt`` (a capacitor from
-   every node to ground), 1 Ohm between VREF and each block, ideal resistors
-   in place of the rppd dividers and a plain capacitor in place of the cmim
-   model each moved the stop to another time but none removed it. First-order
-   integration (gear with ``maxord=1``, backward Euler) ran through every
-   scratch case that had stopped, at about twice the time points, so every
-   run now uses it, with cshunt = 10 fF as an estimated wire load on every
-   node. The device that makes second-order integration fail was not found.
+   tolerances (reltol 1e-4 or 3e-4), 1 Ohm between VREF and each block,
+   ideal resistors in place of the rppd dividers and a plain capacitor in
+   place of the cmim model each moved the stop to another time but none
+   removed it. Gear with trtol = 20 or 50 ran through the reset but
+   stopped the same way just after INT_RST released the integrators.
+   First-order integration (gear with ``maxord=1``, backward Euler) with
+   trtol = 20 and ngspice's ``cshunt`` (10 fF from every node to ground) ran
+   a 60 us test-mode scratch run through the release, at about 490 time
+   points a cycle. Every run now uses that setting (xtrtol where the d_cosim
+   bridges are present), and the 10 fF stands as an estimated wire load on
+   every node. Which device makes second-order integration fail was not
+   found.
 
 4.6 Virtual-ground reset switch miswired
    The NMOS that shorts the two virtual grounds during reset was written

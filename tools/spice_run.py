@@ -24,7 +24,7 @@ def signoff_env(name):
 def count_deck(title, params):
     """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
     lines = [title,
-             ".option method=gear maxord=1 cshunt=1e-14",
+             ".option method=gear maxord=1 trtol=20 cshunt=1e-14",
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
@@ -41,7 +41,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 def spiceinit():
     """The kit's device models and the run settings that signoff's own decks get."""
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=7"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=20"]
     lines += [f"osdi {os.path.join(osdi, name)}" for name in OSDI]
     return "\n".join(lines) + "\n"
 
