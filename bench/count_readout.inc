@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * count_readout.inc  Transient run and count read-back
 * ----------------------------------------------------------------------------
+* Inside .control, ">" redirects output, so comparisons use gt.
 .csparam t_end = {t_stop}
 .csparam vsup = {vdd}
 .tran 5n {t_stop} uic
@@ -10,26 +11,32 @@ save v(bitstream) v(int_rst) v(test_sel) v(pass) v(c8) v(c7) v(c6) v(c5) v(c4) v
 + v(xdut.xi1.sip) v(xdut.xi1.sin) v(xdut.xi2.sip) v(xdut.xi2.sin) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(clk)
 run
 let half = vsup/2
-let count = 0
+let t_read = t_end - 20n
+let count_out = 0
 let weight = 256
 foreach node c8 c7 c6 c5 c4 c3 c2 c1 c0
-  meas tran level find v($node) at=$&t_end > /dev/null
-  if level > half
-    let count = count + weight
+  meas tran level find v($node) at=$&t_read > /dev/null
+  if level gt half
+    let count_out = count_out + weight
   end
   let weight = weight/2
 end
-meas tran pass_v find v(pass) at=$&t_end
-let pass = pass_v > half
-meas tran release when v(int_rst)=$&half fall=last
+meas tran pass_level find v(pass) at=$&t_read > /dev/null
+let pass_out = 0
+if pass_level gt half
+  let pass_out = 1
+end
+meas tran release when v(int_rst)=$&half fall=last > /dev/null
 let t_window = t_end - release
-meas tran vx1_v avg v(xdut.xi1.sip) from=$&release to=$&t_end
-meas tran vx2_v avg v(xdut.xi2.sip) from=$&release to=$&t_end
+meas tran vx1_v avg v(xdut.xi1.sip) from=$&release to=$&t_end > /dev/null
+meas tran vx2_v avg v(xdut.xi2.sip) from=$&release to=$&t_end > /dev/null
 let y1d = v(xdut.y1p) - v(xdut.y1n)
 let y2d = v(xdut.y2p) - v(xdut.y2n)
-meas tran y1_max max y1d from=$&release to=$&t_end
-meas tran y1_min min y1d from=$&release to=$&t_end
-meas tran y2_max max y2d from=$&release to=$&t_end
-meas tran y2_min min y2d from=$&release to=$&t_end
-print count pass t_window vx1_v vx2_v y1_max y1_min y2_max y2_min
+meas tran y1_max max y1d from=$&release to=$&t_end > /dev/null
+meas tran y1_min min y1d from=$&release to=$&t_end > /dev/null
+meas tran y2_max max y2d from=$&release to=$&t_end > /dev/null
+meas tran y2_min min y2d from=$&release to=$&t_end > /dev/null
+echo "count = $&count_out"
+echo "pass = $&pass_out"
+print t_window vx1_v vx2_v y1_max y1_min y2_max y2_min
 .endc

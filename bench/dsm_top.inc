@@ -19,8 +19,10 @@
 * uic: the switched-capacitor core has no DC operating point, and a
 * power-up is what the count benches start from.
 vdd   vdd   0     pwl(0 0 1u {vdd})
-vrs   vrs   0     {vref}
-rrs   vrs   vref  50
+* VREF is held by an ideal source at the pin. With the 50 Ohm bench source
+* every core run stopped with "timestep too small" at vref, which ngspice
+* then had to solve for; the on-chip 10 pF decoupling stays.
+vrs   vref  0     {vref}
 ibs   vdd   ibias {ibias}
 rbs   vdd   ibias 1meg
 

@@ -27,7 +27,7 @@ let half = vsup/2
 meas tran release when v(int_rst)=$&half fall=last
 let t_from = release + 2*period
 let t_to = t_from + 64*period
-if t_to > t_end
+if t_to gt t_end
   echo "power window runs past the end of the transient"
   quit 1
 end

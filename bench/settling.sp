@@ -22,8 +22,8 @@
 * supplies, references and clock
 * uic from a supply ramp: the switched-capacitor core has no operating point
 vdd   vdd   0     pwl(0 0 1u {vdd})
-vrs   vrs   0     {vref}
-rrs   vrs   vref  50
+* VREF from an ideal source, as in the core benches (bench/dsm_top.inc)
+vrs   vref  0     {vref}
 ibs   vdd   ibias {ibias}
 rbs   vdd   ibias 1meg
 vck   cks   0     pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})

@@ -109,15 +109,17 @@ simulated, its cause and the fix that is now in the design.
    tolerances (reltol 1e-4 or 3e-4), 1 Ohm between VREF and each block,
    ideal resistors in place of the rppd dividers and a plain capacitor in
    place of the cmim model each moved the stop to another time but none
-   removed it. Gear with trtol = 20 or 50 ran through the reset but
-   stopped the same way just after INT_RST released the integrators.
-   First-order integration (gear with ``maxord=1``, backward Euler) with
-   trtol = 20 and ngspice's ``cshunt`` (10 fF from every node to ground) ran
-   a 60 us test-mode scratch run through the release, at about 490 time
-   points a cycle. Every run now uses that setting (xtrtol where the d_cosim
-   bridges are present), and the 10 fF stands as an estimated wire load on
-   every node. Which device makes second-order integration fail was not
-   found.
+   removed it. First-order integration and a looser truncation-error test
+   (trtol 20 or 50) only moved it later, to just after INT_RST released the
+   integrators. What removed it was holding VREF by an ideal source at the
+   pin: the same 60 us test-mode run that stopped at 37 us with the 50 Ohm
+   bench source ran through with the ideal one, at 130 to 170 time points a
+   cycle. The core benches therefore drive VREF from an ideal source (the
+   on-chip 10 pF decoupling stays), and every run uses gear with trtol = 20
+   (xtrtol where the d_cosim bridges are present) and ngspice's ``cshunt``,
+   10 fF from every node to ground as an estimated wire load. Why a solved
+   VREF node makes the step control fail was not found, and the plan's
+   50 Ohm reference source is not simulated (listed in signoff/pending).
 
 4.6 Virtual-ground reset switch miswired
    The NMOS that shorts the two virtual grounds during reset was written

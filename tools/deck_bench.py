@@ -22,7 +22,7 @@ def main(argv):
     if not lines:
         raise RunError(f"{argv[1]} is empty")
     deck = [lines[0],
-            ".option method=gear maxord=1 trtol=20 cshunt=1e-14",
+            ".option method=gear trtol=20 cshunt=1e-14",
             f".include {signoff_env('SIGNOFF_HEADER')}",
             f".include {signoff_env('SIGNOFF_NETLIST')}"] + lines[1:]
     folder = os.path.join(signoff_env("SIGNOFF_DIR"), "deck")

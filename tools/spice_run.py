@@ -24,7 +24,7 @@ def signoff_env(name):
 def count_deck(title, params):
     """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
     lines = [title,
-             ".option method=gear maxord=1 trtol=20 cshunt=1e-14",
+             ".option method=gear trtol=20 cshunt=1e-14",
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
     lines += [f".param {name} = {value}" for name, value in params.items()]
