@@ -2,9 +2,10 @@
 * settling.sp  First-integrator settling for the largest step
 * ----------------------------------------------------------------------------
 * The integrators start under reset with their clocks running. After the
-* release one cycle of zero input with bit = 1 takes y1 to -0.1 V, and the
-* next cycle of +FS with bit = 0 steps it by 2*a1*FS = +0.2 V, the largest
-* step. tools/measure.py times that second phi2. integ2 is the load.
+* release five cycles of zero input with the decision alternating 1, 0, 1,
+* 0, 1 let OTA1 recover from reset and leave y1 at -0.1 V, and the sixth
+* cycle, +FS with bit = 0, steps it by 2*a1*FS = +0.2 V, the largest step.
+* tools/measure.py times that last phi2. integ2 is the load.
 
 .include $ROOT/spice/ota1.spice
 .include $ROOT/spice/ota2.spice
@@ -14,9 +15,13 @@
 .param tper   = {1/fclk}
 .param ncyc   = 64
 .param t_rel  = {(ncyc + 0.25)*tper}
-.param t_u    = {(ncyc + 1.25)*tper}
-.param t_bit  = {(ncyc + 1.75)*tper}
-.param t_stop = {(ncyc + 2.6)*tper}
+.param t_u    = {(ncyc + 5.25)*tper}
+.param t_b1   = {(ncyc + 1.75)*tper}
+.param t_b2   = {(ncyc + 2.75)*tper}
+.param t_b3   = {(ncyc + 3.75)*tper}
+.param t_b4   = {(ncyc + 4.75)*tper}
+.param t_b5   = {(ncyc + 5.75)*tper}
+.param t_stop = {(ncyc + 6.6)*tper}
 .param fs     = {5/6*vref}
 
 * supplies, references and clock
@@ -38,9 +43,11 @@ vin   vins  0     pwl(0 {vdd/2} {t_u} {vdd/2} {t_u+1n} {vdd/2 - fs/2})
 rip   vips  vinp  1k
 rin   vins  vinn  1k
 
-* decision: 1 for the first cycle after release, 0 for the second
-vbit  bit   0     pwl(0 {vdd} {t_bit} {vdd} {t_bit+1n} 0)
-vbitb bitb  0     pwl(0 0 {t_bit} 0 {t_bit+1n} {vdd})
+* decision: 1, 0, 1, 0, 1 after release, then 0 for the step
+vbit  bit   0     pwl(0 {vdd} {t_b1} {vdd} {t_b1+1n} 0 {t_b2} 0 {t_b2+1n} {vdd} {t_b3} {vdd} {t_b3+1n} 0
++                     {t_b4} 0 {t_b4+1n} {vdd} {t_b5} {vdd} {t_b5+1n} 0)
+vbitb bitb  0     pwl(0 0 {t_b1} 0 {t_b1+1n} {vdd} {t_b2} {vdd} {t_b2+1n} 0 {t_b3} 0 {t_b3+1n} {vdd}
++                     {t_b4} {vdd} {t_b4+1n} 0 {t_b5} 0 {t_b5+1n} {vdd})
 
 xclk  clk pd int_rst test_sel phi1 phi1e phi2 phi2b phi2e phic rst seln selt vdd 0 clkgen
 xbias ibias pd ib1 ib2 vdd 0 bias
