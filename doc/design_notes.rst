@@ -117,9 +117,16 @@ simulated, its cause and the fix that is now in the design.
    cycle. The core benches therefore drive VREF from an ideal source (the
    on-chip 10 pF decoupling stays), and every run uses gear with trtol = 20
    (xtrtol where the d_cosim bridges are present) and ngspice's ``cshunt``,
-   10 fF from every node to ground as an estimated wire load. Why a solved
-   VREF node makes the step control fail was not found, and the plan's
-   50 Ohm reference source is not simulated (listed in signoff/pending).
+   10 fF from every node to ground as an estimated wire load. The stop then
+   moved to the other nodes that a bench source feeds through a resistor
+   (ibias through 1 MOhm, vinp through 1 kOhm). In the clean-clone CI run
+   of 2026-12-25 the whole-core runs went through at the fast corner only
+   (test count 161, convert 160, start-up 10.8 us, model difference 1) and
+   stopped at tt and slow, the closest at 155.5 us in the test-mode run,
+   with the window closing near 163 us. The runs are repeatable: the same
+   deck stops at the same time. Why a solved node fed through a resistor
+   makes the step control fail was not found, and the plan's 50 Ohm
+   reference source is not simulated (listed in signoff/pending).
 
 4.6 Virtual-ground reset switch miswired
    The NMOS that shorts the two virtual grounds during reset was written

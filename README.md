@@ -29,7 +29,40 @@ simulations.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with the figure of
+the clean-clone CI run of 2026-12-25 (`signoff run signoff/dsm.toml`,
+commit 75a5b1f). Transistor figures come from the schematic with estimated
+wire loads, since nothing is drawn yet; SNDR comes from the real-number
+model with block parameters simulated at the same corner and noise
+estimated from .noise and kT/C. Rows that are not met stand in
+`signoff/pending` with their reasons.
+
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 4 kHz (dB) | >= 80 | 83.14 | 86.66 | 77.96 | model | missed at fast |
+| Test count (counts) | 154 to 166 | stopped | stopped | 161 | schematic | pending |
+| TEST_PASS | 1 | stopped | stopped | 1 | schematic | pending |
+| Convert, +0.25 FS (counts) | 154 to 166 | stopped | stopped | 160 | schematic | pending |
+| Transfer, largest error (counts) | <= 6 | 3 of 4 levels stopped, +0.75 FS gives 223 (error 1) | | | schematic | pending |
+| OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.16 | schematic | met |
+| OTA1 gain, 60 mismatch samples (dB) | >= 50 | | 60.95 (worst) | | schematic | met |
+| OTA1 offset sigma, 30 samples (mV) | <= 3 | 0.386 | | | schematic | met |
+| Settling to 0.1 % (ns) | <= 160 | stopped | 176.2 | 88.5 | schematic | missed at slow |
+| Power (uW) | <= 600 | 313.1 | | | schematic | met |
+| OTA1 phase margin (deg) | >= 60 | 74.2 | 84.8 | 65.8 | schematic | met |
+| OTA1 CM phase margin (deg) | >= 45 | 65.1 | 70.1 | 59.8 | schematic | met |
+| OTA2 phase margin (deg) | >= 60 | 82.4 | 90.0 | 76.7 | schematic | met |
+| OTA2 CM phase margin (deg) | >= 45 | 63.2 | 70.2 | 56.9 | schematic | met |
+| Start-up (us) | <= 24 | stopped | stopped | 10.8 | schematic | pending |
+| Model against transistors (counts) | <= 3 | stopped | stopped | 1 | model and schematic | pending |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | Icarus | met |
+| Flow: violations, setup and hold slack (ns) | 0, >= 0 | 0; slow 193.04 and 0.423; fast 193.56 and 0.150 | | | OpenROAD | met |
+
+"Stopped" means that ngspice ended the whole-core transient with
+"timestep too small" before the count window closed. Where the transient
+ran through (the fast corner), the modulator counted 161 in test mode and
+160 for +0.25 FS at the normal input, against 160 expected, and the model
+agreed within 1 count. The stop is described in `doc/design_notes.rst`.
 
 ## 3 Use
 
