@@ -80,7 +80,10 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`, which CI prints. `pytest` and `numpy` come from
 PyPI and `.ci/run` installs them.
 
-CI_TIMES
+The clean-clone run of `.ci/run` (commit 1d4dc28, CI=true, empty HOME,
+8 cores) took 1,340 s and ended SIGNOFF OPEN. Its longest single bench was
+`transfer` at tt (822 s, four ngspice processes side by side); the longest
+single ngspice run was `testmode` at the fast corner (781 s).
 
 ## 4 Files
 
