@@ -8,6 +8,10 @@ Hoopoe-Delta design notes
 
 Each note below records a failure met while the blocks were designed and
 simulated, its cause and the fix that is now in the design.
+All figures are from the schematic. Those in sections 1 to 3 come from the
+block benches, run with ``signoff sim`` at the corner named, while each
+block was designed. Those in section 4 come from scratch ngspice runs of
+the core decks and from the clean-clone CI run named in 4.5.
 
 1. OTAs
 =======
