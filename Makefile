@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl sim check test signoff ekv clean
+.PHONY: all rtl sim check test signoff ekv crossings clean
 
 all: rtl
 
@@ -37,6 +37,13 @@ check: rtl test signoff
 # EKV characterisation table, doc/ekv_tt.csv
 ekv:
 	$(PYTHON) tools/ekv.py char --corner tt
+
+# block benches at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_passives_wcs,ss_passives_bcs
+crossings: rtl
+	mkdir -p build
+	$(SIGNOFF) sim bench/crossings.toml clkgen swboot switches comparator bias dividers ota1_dc \
+	  ota1_loop ota2_loop powerdown model --corner $(CROSSINGS) --out build/crossings -j 2 | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -83,6 +83,7 @@ let last2  = max(max(f_phi2, f_phi2e), r_phi2b)
 let first1 = min(min(r_phi1, r_phi1e), r_phic)
 let nonoverlap_ns = 1e9*min(first2 - last1, first1 - last2)
 let early_lead_ns = 1e9*min(f_phi1 - f_phi1e, g_phi2 - g_phi2e)
+let early_rise_ns = 1e9*max(r_phi1 - r_phi1e, r_phi2 - r_phi2e)
 let phase_min_ns  = 1e9*min(f_phi1 - r_phi1, g_phi2 - r_phi2)
 let phic_delay_ns = 1e9*(r_phic - r_phi1)
 let phic_lead_ns  = 1e9*(f_phi1 - f_phic)
@@ -175,6 +176,7 @@ end
 * ----------------------------------------------------------------------------
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_lead_ns = $&early_lead_ns"
+echo "early_rise_ns = $&early_rise_ns"
 echo "phase_min_ns = $&phase_min_ns"
 echo "phic_delay_ns = $&phic_delay_ns"
 echo "phic_lead_ns = $&phic_lead_ns"

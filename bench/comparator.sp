@@ -78,6 +78,7 @@ let mid      = 0
 let offset   = 0
 let over_p   = 0
 let over_n   = 0
+let excursion = 0
 let bit_read = 0
 let t_cross  = 0
 let t_dec_ns = 0
@@ -182,6 +183,10 @@ destroy all
 * Resolution at 1 mV across the common-mode range
 * ----------------------------------------------------------------------------
 * The first decision only settles the core, the second and third are read.
+* Each run also gives the largest excursion of the core and latch nodes
+* beyond the rails.
+save v(bit) v(bitb) v(vdd) v(xdut.tail) v(xdut.drain_p) v(xdut.drain_n) v(xdut.sa_p) v(xdut.sa_n)
++ v(xdut.set_n) v(xdut.reset_n) v(xdut.q) v(xdut.q_n)
 alterparam rhold = 0
 alterparam vd0 = -1m
 alterparam vd1 = 1m
@@ -190,6 +195,12 @@ foreach common 0.45 0.6 0.75
   alterparam vcm = $common
   reset
   tran 1n $&tstop3
+  foreach node tail drain_p drain_n sa_p sa_n set_n reset_n q q_n
+    let beyond = max(vecmax(v(xdut.$node)) - vsupply, -vecmin(v(xdut.$node)))
+    if beyond gt excursion
+      let excursion = beyond
+    end
+  end
   let bit_p = vecmax(v(bit)*(time gt tread2 - 20n)*(time lt tread2))
   let bit_n = vecmax(v(bit)*(time gt tread3 - 20n)*(time lt tread3))
   if bit_p < half | bit_n > half
@@ -198,6 +209,7 @@ foreach common 0.45 0.6 0.75
   destroy all
 end
 echo resolves = $&resolves
+echo excursion_max_v = $&excursion
 .endc
 
 .end

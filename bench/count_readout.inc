@@ -4,6 +4,7 @@
 * Inside .control, ">" redirects output, so comparisons use gt.
 .csparam t_end = {t_stop}
 .csparam vsup = {vdd}
+.csparam fclk_v = {fclk}
 .tran 5n {t_stop} uic
 .control
 set num_threads=1
@@ -12,6 +13,20 @@ save v(bitstream) v(int_rst) v(test_sel) v(pass) v(c8) v(c7) v(c6) v(c5) v(c4) v
 run
 let half = vsup/2
 let t_read = t_end - 20n
+
+* No figure unless the transient reached its end and the window closed
+* before the read-back, so an aborted run cannot print a count.
+let t_last = time[length(time) - 1]
+if t_last lt t_end - 1n
+  echo "transient ended at $&t_last s, before $&t_end s"
+  quit 1
+end
+meas tran release when v(int_rst)=$&half fall=last > /dev/null
+let t_close = release + 258/fclk_v
+if t_close gt t_read
+  echo "count window closes at $&t_close s, after the read-back"
+  quit 1
+end
 let count_out = 0
 let weight = 256
 foreach node c8 c7 c6 c5 c4 c3 c2 c1 c0
@@ -26,7 +41,6 @@ let pass_out = 0
 if pass_level gt half
   let pass_out = 1
 end
-meas tran release when v(int_rst)=$&half fall=last > /dev/null
 let t_window = t_end - release
 meas tran vx1_v avg v(xdut.xi1.sip) from=$&release to=$&t_end > /dev/null
 meas tran vx2_v avg v(xdut.xi2.sip) from=$&release to=$&t_end > /dev/null

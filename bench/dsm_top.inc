@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 * The deck that includes this sets t_pd (PD falls), t_rst (RST_N low),
 * t_rel (RST_N high), t_ten (TEST_EN rises, 0 for never), vdiff (normal
-* input, differential) and t_stop, and gives the model dsm_logic (the
-* compiled dsm_test) by its absolute path.
+* input, differential), t_ramp (supply ramp) and t_stop, and gives the
+* model dsm_logic (the compiled dsm_test) by its absolute path.
 
 .include ../spice/ota1.spice
 .include ../spice/ota2.spice
@@ -18,11 +18,10 @@
 * The supply ramps up from zero with PD high and the transient starts with
 * uic: the switched-capacitor core has no DC operating point, and a
 * power-up is what the count benches start from.
-vdd   vdd   0     pwl(0 0 1u {vdd})
-* VREF is held by an ideal source at the pin. With the 50 Ohm bench source
-* every core run stopped with "timestep too small" at vref, which ngspice
-* then had to solve for; the on-chip 10 pF decoupling stays.
-vrs   vref  0     {vref}
+vdd   vdd   0     pwl(0 0 {t_ramp} {vdd})
+* bench reference through 50 Ohm
+vrs   vrefs 0     {vref}
+rrs   vrefs vref  50
 ibs   vdd   ibias {ibias}
 rbs   vdd   ibias 1meg
 

@@ -39,7 +39,7 @@ bin   vin  vx   v = -0.5*v(d)
 * Both clocks are held low, so every CMFB switch is open. The refresh
 * capacitors are replaced by their continuous-time equivalent (a conductance
 * fclk*Cr from each output to vcmo and from ib to cmc), which sets cmc at DC.
-xota  vip  vin  vop  von  ib   vcmo phi1 phi2 vdd  0    ota1
+xota  vip  vin  vop  von  ib   vcmo phi1 phi2 0    vdd  0    ota1
 bcrp  vop  vcmo i = {fclk*cr}*(v(vop) - v(xota.cmc) - v(vcmo) + v(ib))
 bcrq  ib   xota.cmc i = {fclk*cr}*(v(vop) - v(xota.cmc) - v(vcmo) + v(ib))
 bcrn  von  vcmo i = {fclk*cr}*(v(von) - v(xota.cmc) - v(vcmo) + v(ib))
@@ -104,9 +104,12 @@ foreach level -0.3 0.3 0
 end
 
 * the reference current is counted by the bias block, not here
+* Gain and offset are withheld when a level did not land, so the run fails.
 echo "op_ok = $opok"
-echo "gain_db = $gainlow"
-echo "offset_mv = $offset"
+if $opok eq 1
+  echo "gain_db = $gainlow"
+  echo "offset_mv = $offset"
+end
 let margin_mv = 1000*$margin
 echo "vsd_margin_mv = $&margin_mv"
 echo "idd_ua = $idd"
@@ -120,5 +123,43 @@ let white = 1e9*inoise_spectrum
 let flicker = $flicker - (1e-9*white)^2*4e3
 echo "flicker_v2 = $&flicker"
 echo "white_nv_rthz = $&white"
+
+* flicker by device group, input-referred
+* The per-device vectors exist only when the noise run is given a summary
+* count, and they sit in the spectrum plot, one before the current one.
+noise v(vop,von) vac dec 50 1 4k 1
+setplot previous
+let gain2 = (onoise_spectrum/inoise_spectrum)^2
+foreach device xm1 xm2 xmtail xm7 xm8 xmfix xmpc xmref
+  let density = onoise_n.xota.xcore.{$device}.nsg13_lv_pmos_flicker^2/gain2
+  let area = integ(density)
+  let band_{$device} = area[length(area) - 1]
+end
+foreach device xm3 xm4 xm5 xm6 xmnb
+  let density = onoise_n.xota.xcore.{$device}.nsg13_lv_nmos_flicker^2/gain2
+  let area = integ(density)
+  let band_{$device} = area[length(area) - 1]
+end
+let noise_pair_v2      = band_xm1 + band_xm2
+let noise_load_v2      = band_xm3 + band_xm4
+let noise_tail_v2      = band_xmtail
+let noise_second_v2    = band_xm5 + band_xm6
+let noise_source_v2    = band_xm7 + band_xm8
+let noise_load_bias_v2 = band_xmnb + band_xmfix + band_xmpc
+let noise_reference_v2 = band_xmref
+echo "noise_pair_v2 = $&noise_pair_v2"
+echo "noise_load_v2 = $&noise_load_v2"
+echo "noise_tail_v2 = $&noise_tail_v2"
+echo "noise_second_v2 = $&noise_second_v2"
+echo "noise_source_v2 = $&noise_source_v2"
+echo "noise_load_bias_v2 = $&noise_load_bias_v2"
+echo "noise_reference_v2 = $&noise_reference_v2"
+
+* pair gate current
+* Its shot noise is shorted by the sources here, but on the capacitive
+* virtual ground of the phi2 load it rises as 1/f^2 below a few kHz.
+op
+let ig_pair_pa = 1e12*abs(i(bip))
+echo "ig_pair_pa = $&ig_pair_pa"
 .endc
 .end

@@ -27,8 +27,10 @@
 * supplies, references and clock
 * uic from a supply ramp: the switched-capacitor core has no operating point
 vdd   vdd   0     pwl(0 0 1u {vdd})
-* VREF from an ideal source, as in the core benches (bench/dsm_top.inc)
-vrs   vref  0     {vref}
+* bench reference through 50 Ohm, with the core's on-chip decoupling
+vrs   vrefs 0     {vref}
+rrs   vrefs vref  50
+xcvr  vref  0     cap_cmim w=81.6u l=81.6u
 ibs   vdd   ibias {ibias}
 rbs   vdd   ibias 1meg
 vck   cks   0     pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
@@ -54,9 +56,9 @@ xbias ibias pd ib1 ib2 vdd 0 bias
 xcm   vref pd vcmi vdd 0 vcmi
 xtd   vref selt vtn 0 testdiv
 xi1   vinp vinn vtn vref vcmi y1p y1n ib1 bit bitb
-+     phi1 phi1e phi2 phi2b phi2e rst seln selt vdd 0 integ1
++     phi1 phi1e phi2 phi2b phi2e rst seln selt pd vdd 0 integ1
 xi2   y1p y1n vref vcmi y2p y2n ib2 bit bitb
-+     phi1 phi1e phi2 phi2b phi2e rst vdd 0 integ2
++     phi1 phi1e phi2 phi2b phi2e rst pd vdd 0 integ2
 ccmp  y2p  0 20f
 ccmn  y2n  0 20f
 

@@ -17,10 +17,10 @@ xvb   clk vref gvr vdd 0 vrefboost
 xoff  off  clk vdd 0 swinv
 cgvr  gvr  0 20f
 
-.subckt boot off vdd level=0 k=1
+.subckt boot off on vdd level=0 k=1
 vin  in  0 {level}
 vout out 0 {level + 1m}
-xsw  in  out off vdd 0 swboot k={k}
+xsw  in  out off on vdd 0 swboot k={k}
 .ends
 
 .subckt nsw gate level=0 w=1u l=0.13u
@@ -35,20 +35,20 @@ xm   out gate vdd vdd sg13_lv_pmos w={w} l=0.13u
 .ends
 
 * input sampling, 0.29 to 0.79 V, 5-unit and fixed-unit switches
-xi1  off vdd boot level=0.29 k=2
-xi2  off vdd boot level=0.54 k=2
-xi3  off vdd boot level=0.79 k=2
-xi4  off vdd boot level=0.79 k=1
+xi1  off clk vdd boot level=0.29 k=2
+xi2  off clk vdd boot level=0.54 k=2
+xi3  off clk vdd boot level=0.79 k=2
+xi4  off clk vdd boot level=0.79 k=1
 
 * DAC to VREF, both integrators
-xd1  off vdd boot level={vref} k=2
-xd2  off vdd boot level={vref} k=1
+xd1  off clk vdd boot level={vref} k=2
+xd2  off clk vdd boot level={vref} k=1
 
 * integ2 sampling and CMFB at the outputs, 0.45 to 0.75 V
-xs1  off vdd boot level=0.45 k=1
-xs2  off vdd boot level=0.75 k=1
-xc1  off vdd boot level=0.45 k=0.25
-xc2  off vdd boot level=0.75 k=0.25
+xs1  off clk vdd boot level=0.45 k=1
+xs2  off clk vdd boot level=0.75 k=1
+xc1  off clk vdd boot level=0.45 k=1
+xc2  off clk vdd boot level=0.75 k=1
 
 * DAC to VSS, fixed unit to VDD, fixed units to VREF
 xz1  clk  nsw level=0 w=2u

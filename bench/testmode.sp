@@ -9,6 +9,7 @@
 .param t_rel = 5u
 .param t_ten = 6u
 .param vdiff = 0
+.param t_ramp = 1u
 .param t_stop = 170u
 .model dsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm_test"]
 .include $ROOT/bench/dsm_top.inc

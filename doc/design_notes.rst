@@ -11,7 +11,9 @@ simulated, its cause and the fix that is now in the design.
 All figures are from the schematic. Those in sections 1 to 3 come from the
 block benches, run with ``signoff sim`` at the corner named, while each
 block was designed. Those in section 4 come from scratch ngspice runs of
-the core decks and from the clean-clone CI run named in 4.5.
+the core decks and from the clean-clone CI run named in 4.5. Section 5
+covers the repairs made after the first cut, with figures from
+``signoff sim`` runs of the benches named there.
 
 1. OTAs
 =======
@@ -139,3 +141,63 @@ the core decks and from the clean-clone CI run named in 4.5.
    apart at 0.43 V common mode, and after release it leaked the virtual
    ground towards the low reset line. The instance reads ``sip rst sin`` in
    both integrators.
+
+5. Repairs after the first cut
+==============================
+
+5.1 Early phases leading at both edges
+   phi1e and phi2e rose about 5 ns before their main phases, so the top
+   plates were switched while every bottom-plate switch was open, and the
+   bottom plates were pushed past the rails (1.34 V at tt). Each early
+   phase is now a NOR of the early and main taps' inverted outputs, so it
+   rises with its main phase and leads only at the fall. The ``clkgen``
+   bench gives ``early_rise_ns`` of 0.15 to 0.21 ns over the corners
+   (phi1e rising after phi1 by that much) and an early lead at the fall of
+   3.6 to 6.4 ns.
+
+5.2 Boost PMOS gate at VSS
+   The boost PMOS of ``swboot`` and ``vrefboost`` had its gate on the off
+   control, so in the on phase its oxide saw v(in) + VDD, up to 2.6 V.
+   Its gate now sits at VDD while off, is pulled to the bottom plate when
+   the switch turns on, and then follows the input through an NMOS gated
+   by the boosted gate. This needs an on control that leads off at both
+   edges, which the group gates now give (``swnand`` has both outputs, and
+   the phase itself is the on control of ``swinv`` groups). The ``swboot``
+   bench prints the largest oxide voltage of every device and of the boost
+   PMOS alone over inputs from VSS to VDD.
+
+5.3 Floating discharge node
+   The cascode node between the gate discharge devices floated while the
+   switch was on. A first repair discharged the gate straight into the on
+   control, which coupled every boosted gate of a group into one shared
+   line, and Newton trials then carried whole clock lines volts outside
+   the rails (phi1 at -1.8 V at slow, seen with a diagnostic build of the
+   PSP source). The cascode now discharges into a local inverter of off,
+   so the node is driven in both phases and each gate discharges into its
+   own switch.
+
+5.4 Options that made the block benches wrong
+   The core options (gear, trtol = 20, 10 fF on every node) applied to
+   every bench. With them the comparator bench found a 3.1 mV offset with
+   no mismatch and failed its 1 mV resolution check. ``signoff/dsm.toml``
+   now sets gear with reltol = 1e-4 for every bench, with which the
+   comparator bench gives an offset below 1 uV and resolves 1 mV, and the
+   boot cells reach 2.16 V of gate at tt instead of 1.84 V.
+
+5.5 Gate current read as flicker noise
+   The model gave 77.9 dB at fast because OTA1's noise, read at the
+   capacitive virtual grounds of the phi2 load, held 4.2e-10 V^2 of the
+   input pair's gate-current shot noise (400 pA a device at 85 C)
+   integrated on those capacitors, which the fit counted as flicker.
+   A per-device read of ``.noise`` in ``ota1_dc`` showed the pair's true
+   flicker at 5.7e-11 V^2 and the loads' at 1.6e-11 V^2. In the switched
+   integrator that current only adds charge each period, about 2e-13 V^2
+   referred to the input, so the model's noise run now holds both virtual
+   grounds. The model then gives 87.1, 88.5 and 86.2 dB at tt, slow and
+   fast with OTA1 unchanged.
+
+5.6 Power-down current through the CMFB control node
+   Every switch at the CMFB control node is open in power-down, so cmc
+   floated low and the CMFB PMOS fed the load diode (66 uA at tt). A PMOS
+   now holds cmc at VDD while PD is high. The ``powerdown`` bench gives
+   0.12, 0.10 and 0.55 uA at tt, slow and fast.

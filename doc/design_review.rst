@@ -126,3 +126,95 @@ below held for the plan.
        hold asynchronously, and both are released through the one
        synchroniser.
      - ``logic`` (both cases)
+
+3. Findings of the review of the first cut
+==========================================
+
+The landed first cut was read and its core decks were rerun at tt before
+the corners were closed. The findings below are numbered C1 to C10, and the
+design notes (section 5) give the figures of each repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The whole-core transients stopped at the phase starts. The early
+       phases led at both edges, so bottom plates floated while their top
+       plates moved, and Newton trials carried the boot cells' small
+       internal nodes volts outside the rails.
+     - blocker
+     - Early phases lead at the fall only. The boot cells' discharge node
+       is driven in both phases by a local inverter, and every inner node
+       carries an estimated wire load. Every bench runs with gear and
+       reltol = 1e-4, and VREF comes through the 50 Ohm bench source.
+     - ``clkgen`` (``early_rise_ns``), ``swboot`` (``excursion_max_v``),
+       ``comparator`` (``excursion_max_v``), and every core bench at tt,
+       slow and fast.
+   * - C2
+     - The boost PMOS of ``swboot`` and ``vrefboost`` had about 2·VDD
+       across its gate oxide.
+     - serious
+     - Its gate is held at VDD while off and follows the input while on,
+       driven from an on control that leads off at both edges.
+     - ``swboot`` (``oxide_max_v``, ``oxide_boost_pmos_v``) at every
+       corner, inputs from VSS to VDD.
+   * - C3
+     - The settling figure could not fail on a wrong end value.
+     - serious
+     - The step must end within 1 % of its expected size from the level at
+       the start of phi2, or no figure is given.
+     - ``settling`` and ``tests/test_measure.py`` (a short step, a level
+       that never moves and a step of the wrong sign must fail).
+   * - C4
+     - The start-up bench ran two cores on one bias source and lost its
+       high-rail start under the supply ramp.
+     - serious
+     - Each rail start is its own run with its own sources, the supply is
+       up within 1 ns with PD high, and the output levels at PD fall are
+       printed.
+     - ``startup`` (``cm1_at_pd_high`` and the rest, ``t_ready_us``).
+   * - C5
+     - The CMFB control node floated in power-down, so 66 uA flowed with
+       PD high.
+     - serious
+     - A PMOS holds cmc at VDD while PD is high, in both OTAs.
+     - ``powerdown`` and the project's own row ``pd_current`` (at most
+       1 uA at every corner).
+   * - C6
+     - The model missed 80 dB at fast on OTA1's in-band noise.
+     - serious
+     - The noise was the input pair's gate-current shot noise integrated
+       on the capacitive virtual grounds of the noise run. The model now
+       reads OTA1's noise with both grounds held. OTA1 is unchanged.
+     - ``ota1_dc`` (flicker by device group, ``ig_pair_pa``) and ``model``
+       (``sndr_db``) at every corner.
+   * - C7
+     - ``ota1_dc`` printed gain and offset when its operating point failed.
+     - minor
+     - Both are withheld unless every level landed.
+     - ``ota1_dc``.
+   * - C8
+     - The count decks printed a count of 0 after an aborted run.
+     - minor
+     - No figure is printed unless the transient reached its end and the
+       window closed before the read-back.
+     - ``testmode``, ``convert``, ``agreement``, ``transfer``.
+   * - C9
+     - The power bench ran as a command bench because of a heap error
+       seen only under signoff.
+     - minor
+     - See ``signoff/pending`` and the design notes.
+     - ``power``.
+   * - C10
+     - CI time with every core run going through.
+     - serious
+     - Start-up stops 8 us past its limit, the agreement run uses the
+       production order (TEST_EN before the RST_N pulse) so it is not the
+       test-mode run again, and benches save only the vectors they read.
+     - The CI wall time and the longest run in the README.

@@ -68,12 +68,19 @@ xp13  main2_n   main2     vdd       vdd  sg13_lv_pmos w=0.6u l=0.13u $ IC 5.69  
 * ----------------------------------------------------------------------------
 * Phase drivers
 * ----------------------------------------------------------------------------
-xn14  phi1e     early1_n  vss       vss  sg13_lv_nmos w=0.5u l=0.13u $ IC 80.9  L 0.13  ID 160u  200 fF load
-xp14  phi1e     early1_n  vdd       vdd  sg13_lv_pmos w=1u l=0.13u   $ IC 70.8  L 0.13  ID 170u  200 fF load
+* The early phases are NORs of the early and main taps, so they rise with
+* their main phase and lead it only at the fall. A lead at the rise would
+* move the top plates while every bottom-plate switch is still open.
+xn14  phi1e     early1_n  vss       vss  sg13_lv_nmos w=0.5u l=0.13u $ IC 80.9  L 0.13  ID 160u  200 fF load, early fall
+xn14b phi1e     main1_n   vss       vss  sg13_lv_nmos w=0.5u l=0.13u $ IC 80.9  L 0.13  ID 160u  200 fF load
+xp14  phi1e     early1_n  phi1e_a   vdd  sg13_lv_pmos w=2u l=0.13u   $ IC 35.4  L 0.13  ID 170u  series pull-up
+xp14b phi1e_a   main1_n   vdd       vdd  sg13_lv_pmos w=2u l=0.13u   $ IC 35.4  L 0.13  ID 170u  rises with phi1
 xn15  phi1      main1_n   vss       vss  sg13_lv_nmos w=1u l=0.13u   $ IC 80.9  L 0.13  ID 320u  400 fF load
 xp15  phi1      main1_n   vdd       vdd  sg13_lv_pmos w=2u l=0.13u   $ IC 62.5  L 0.13  ID 300u  400 fF load
-xn16  phi2e     early2_n  vss       vss  sg13_lv_nmos w=0.5u l=0.13u $ IC 80.9  L 0.13  ID 160u  200 fF load
-xp16  phi2e     early2_n  vdd       vdd  sg13_lv_pmos w=1u l=0.13u   $ IC 70.8  L 0.13  ID 170u  200 fF load
+xn16  phi2e     early2_n  vss       vss  sg13_lv_nmos w=0.5u l=0.13u $ IC 80.9  L 0.13  ID 160u  200 fF load, early fall
+xn16b phi2e     main2_n   vss       vss  sg13_lv_nmos w=0.5u l=0.13u $ IC 80.9  L 0.13  ID 160u  200 fF load
+xp16  phi2e     early2_n  phi2e_a   vdd  sg13_lv_pmos w=2u l=0.13u   $ IC 35.4  L 0.13  ID 170u  series pull-up
+xp16b phi2e_a   main2_n   vdd       vdd  sg13_lv_pmos w=2u l=0.13u   $ IC 35.4  L 0.13  ID 170u  rises with phi2
 xn17  phi2      main2_n   vss       vss  sg13_lv_nmos w=1u l=0.13u   $ IC 80.9  L 0.13  ID 320u  400 fF load
 xp17  phi2      main2_n   vdd       vdd  sg13_lv_pmos w=2u l=0.13u   $ IC 62.5  L 0.13  ID 300u  400 fF load
 xn18  phi2b     phi2      vss       vss  sg13_lv_nmos w=0.3u l=0.13u $ IC 71.7  L 0.13  ID 85u  100 fF load

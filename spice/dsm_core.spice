@@ -10,9 +10,9 @@ xcm   vref pd vcmi vdd vss vcmi
 xtd   vref selt vtn vss testdiv
 
 xi1   vinp vinn vtn vref vcmi y1p y1n ib1 bit bitb
-+     phi1 phi1e phi2 phi2b phi2e rst seln selt vdd vss integ1
++     phi1 phi1e phi2 phi2b phi2e rst seln selt pd vdd vss integ1
 xi2   y1p y1n vref vcmi y2p y2n ib2 bit bitb
-+     phi1 phi1e phi2 phi2b phi2e rst vdd vss integ2
++     phi1 phi1e phi2 phi2b phi2e rst pd vdd vss integ2
 xcmp  y2p y2n phic rst bit bitb bitstream vdd vss comparator
 
 * VREF decoupling. The DAC switches draw their charge from VREF a few ns

@@ -7,28 +7,28 @@
 * Wire loads are estimates (cw*) until the layout is extracted.
 
 .subckt integ1 vinp vinn vtn vref vcmi vop von ib bit bitb
-+ phi1 phi1e phi2 phi2b phi2e rst seln selt vdd vss
++ phi1 phi1e phi2 phi2b phi2e rst seln selt pd vdd vss
 
 * ----------------------------------------------------------------------------
 * Switch control
 * ----------------------------------------------------------------------------
-xcn   offn  phi1 seln vdd vss swnand                         ; normal input
-xct   offt  phi1 selt vdd vss swnand                         ; test input
-xcdp  offdp phi2 bit  vdd vss swnand                         ; DAC to VREF, positive
-xcdn  offdn phi2 bitb vdd vss swnand                         ; DAC to VREF, negative
-xcr   offr  rst  vdd vss swinv                               ; reset
+xcn   offn  onn  phi1 seln vdd vss swnand                       ; normal input
+xct   offt  ont  phi1 selt vdd vss swnand                       ; test input
+xcdp  offdp ondp phi2 bit  vdd vss swnand                       ; DAC to VREF, positive
+xcdn  offdn ondn phi2 bitb vdd vss swnand                       ; DAC to VREF, negative
+xcr   offr  onr  phi1 rst  vdd vss swnand                       ; reset, phi1 only
 
 * ----------------------------------------------------------------------------
 * Positive half
 * ----------------------------------------------------------------------------
 * input sampling, normal and test
-xsnp5 vinp bp5 offn vdd vss swboot k=2                        ; 5 units, 0.25 kOhm
-xsnp1 vinp bp1 offn vdd vss swboot k=1                        ; fixed unit
-xstp5 vref bp5 offt vdd vss swboot k=2                        ; test input is VREF
-xstp1 vref bp1 offt vdd vss swboot k=1
+xsnp5 vinp bp5 offn onn vdd vss swboot k=2                        ; 5 units, 0.25 kOhm
+xsnp1 vinp bp1 offn onn vdd vss swboot k=1                        ; fixed unit
+xstp5 vref bp5 offt ont vdd vss swboot k=2                        ; test input is VREF
+xstp1 vref bp1 offt ont vdd vss swboot k=1
 
 * DAC, VREF when bit
-xdrp  vref bp5 offdp vdd vss swboot k=2
+xdrp  vref bp5 offdp ondp vdd vss swboot k=2
 xgzp  gzp  phi2b bit vdd vss nor2x1
 xdzp  bp5  gzp  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
 xdvp  bp1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
@@ -45,12 +45,12 @@ xtop  tpp  phi2e sin  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * Negative half
 * ----------------------------------------------------------------------------
-xsnn5 vinn bn5 offn vdd vss swboot k=2
-xsnn1 vinn bn1 offn vdd vss swboot k=1
-xstn5 vtn  bn5 offt vdd vss swboot k=2
-xstn1 vtn  bn1 offt vdd vss swboot k=1
+xsnn5 vinn bn5 offn onn vdd vss swboot k=2
+xsnn1 vinn bn1 offn onn vdd vss swboot k=1
+xstn5 vtn  bn5 offt ont vdd vss swboot k=2
+xstn1 vtn  bn1 offt ont vdd vss swboot k=1
 
-xdrn  vref bn5 offdn vdd vss swboot k=2
+xdrn  vref bn5 offdn ondn vdd vss swboot k=2
 xgzn  gzn  phi2b bitb vdd vss nor2x1
 xdzn  bn5  gzn  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
 xdvn  bn1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
@@ -67,11 +67,14 @@ xton  tpn  phi2e sip  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * The positive half feeds the OTA's minus input, whose feedback capacitor
 * returns from vop, so vop - von rises with vinp - vinn.
-xota  sip  sin  vop  von  ib  vref phi1 phi2 vdd vss ota1
+xota  sip  sin  vop  von  ib  vref phi1 phi2 pd vdd vss ota1
 
-* reset shorts the outputs and the virtual grounds, which clears the
-* differential charge of Cint1 and leaves the common mode to the CMFB
-xrso  vop  von  offr vdd vss swboot k=1
+* Reset shorts the outputs and the virtual grounds, which clears the
+* differential charge of Cint1 and leaves the common mode to the CMFB. The
+* output switch closes in phi1 only, so its boot capacitor is recharged in
+* every phi2. Held on through the whole hold, its gate leaked down to VDD
+* and the switch opened at slow.
+xrso  vop  von  offr onr vdd vss swboot k=1
 xrsi  sip  rst  sin  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, virtual grounds
 
 * estimated wire loads

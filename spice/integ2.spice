@@ -7,22 +7,22 @@
 * Wire loads are estimates (cw*) until the layout is extracted.
 
 .subckt integ2 y1p y1n vref vcmi vop von ib bit bitb
-+ phi1 phi1e phi2 phi2b phi2e rst vdd vss
++ phi1 phi1e phi2 phi2b phi2e rst pd vdd vss
 
 * switch control and the fixed-unit gate phase, VREF + VDD in phi2
 xvb   phi2 vref gvr vdd vss vrefboost
 xcs   offs  phi1 vdd vss swinv                               ; sampling of y1
-xcdp  offdp phi2 bit  vdd vss swnand                         ; DAC to VREF, positive
-xcdn  offdn phi2 bitb vdd vss swnand                         ; DAC to VREF, negative
-xcr   offr  rst  vdd vss swinv                               ; reset
+xcdp  offdp ondp phi2 bit  vdd vss swnand                       ; DAC to VREF, positive
+xcdn  offdn ondn phi2 bitb vdd vss swnand                       ; DAC to VREF, negative
+xcr   offr  onr  phi1 rst  vdd vss swnand                       ; reset, phi1 only
 
 * ----------------------------------------------------------------------------
 * Positive half
 * ----------------------------------------------------------------------------
-xsdp  y1p  bdp  offs  vdd vss swboot k=1                       ; DAC unit
-xsfp  y1p  bfp  offs  vdd vss swboot k=1                       ; fixed units
+xsdp  y1p  bdp  offs phi1  vdd vss swboot k=1                       ; DAC unit
+xsfp  y1p  bfp  offs phi1  vdd vss swboot k=1                       ; fixed units
 
-xdrp  vref bdp  offdp vdd vss swboot k=1                       ; DAC to VREF when bit
+xdrp  vref bdp  offdp ondp vdd vss swboot k=1                       ; DAC to VREF when bit
 xgzp  gzp  phi2b bit vdd vss nor2x1
 xdzp  bdp  gzp  vss  vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, DAC to VSS
 xdfp  bfp  gvr  vref vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, fixed units to VREF
@@ -37,10 +37,10 @@ xtop  tpp  phi2e sin  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * Negative half
 * ----------------------------------------------------------------------------
-xsdn  y1n  bdn  offs  vdd vss swboot k=1
-xsfn  y1n  bfn  offs  vdd vss swboot k=1
+xsdn  y1n  bdn  offs phi1  vdd vss swboot k=1
+xsfn  y1n  bfn  offs phi1  vdd vss swboot k=1
 
-xdrn  vref bdn  offdn vdd vss swboot k=1
+xdrn  vref bdn  offdn ondn vdd vss swboot k=1
 xgzn  gzn  phi2b bitb vdd vss nor2x1
 xdzn  bdn  gzn  vss  vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, DAC to VSS
 xdfn  bfn  gvr  vref vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, fixed units to VREF
@@ -55,9 +55,9 @@ xton  tpn  phi2e sip  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * OTA and reset
 * ----------------------------------------------------------------------------
-xota  sip  sin  vop  von  ib  vref phi1 phi2 vdd vss ota2
+xota  sip  sin  vop  von  ib  vref phi1 phi2 pd vdd vss ota2
 
-xrso  vop  von  offr  vdd vss swboot k=1
+xrso  vop  von  offr onr  vdd vss swboot k=1
 xrsi  sip  rst  sin  vss  sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, virtual grounds
 
 * estimated wire loads

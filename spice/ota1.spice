@@ -2,9 +2,9 @@
 * ota1.spice  First-stage fully differential Miller OTA
 * ----------------------------------------------------------------------------
 
-.subckt ota1 vip vin vop von ib vcmo phi1 phi2 vdd vss
+.subckt ota1 vip vin vop von ib vcmo phi1 phi2 pd vdd vss
 xcore  vip vin vop von ib cmc vdd vss ota1_core
-xcmfb  vop von ib vcmo cmc phi1 phi2 vdd vss ota1_cmfb
+xcmfb  vop von ib vcmo cmc phi1 phi2 pd vdd vss ota1_cmfb
 .ends ota1
 
 * The two halves meet only at the control node cmc, where the loop bench
@@ -46,7 +46,7 @@ xccn   zn   von  cap_cmim w=47.6u l=47.6u
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
-.subckt ota1_cmfb vop von ib vcmo cmc phi1 phi2 vdd vss
+.subckt ota1_cmfb vop von ib vcmo cmc phi1 phi2 pd vdd vss
 
 * cmc settles to v(ib) + vocm - vcmo, so Cr is refreshed between vcmo and ib
 * in phi2 and shares its charge with the sense capacitors in phi1.
@@ -62,13 +62,20 @@ xcs    offs phi1 vdd vss swinv
 xvb1   phi1 vcmo gb1 vdd vss vrefboost
 xvb2   phi2 vcmo gb2 vdd vss vrefboost
 
-xs1p   vop  crtp offs vdd vss swboot k=0.25
+xs1p   vop  crtp offs phi1 vdd vss swboot k=1
 xs2p   crbp gb1  cmc  vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
 xs3p   crtp gb2  vcmo vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
 xs4p   crbp gb2  ib   vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
-xs1n   von  crtn offs vdd vss swboot k=0.25
+xs1n   von  crtn offs phi1 vdd vss swboot k=1
 xs2n   crbn gb1  cmc  vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
 xs3n   crtn gb2  vcmo vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
 xs4n   crbn gb2  ib   vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edge, boosted gate, fixed node
+
+* power-down clamp
+* Every switch at cmc is open while the clocks are stopped, so cmc is held
+* at VDD to keep the CMFB PMOS of the load diode off.
+xpdi   pdb  pd   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; IC=4  L=0.13 ID=10u edge, inverter
+xpdn   pdb  pd   vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; IC=2  L=0.13 ID=10u edge, inverter
+xpdc   cmc  pdb  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; IC=4  L=0.13 ID=10u edge, cmc to VDD
 
 .ends ota1_cmfb

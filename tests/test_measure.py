@@ -77,6 +77,28 @@ def test_settling_exponential():
     assert measure.settling_time(times, falling, 20e-9, -0.2) == pytest.approx(expected, rel=0.01)
 
 
+def test_settling_short_step_fails():
+    tau = 10e-9
+    times = [k * 0.1e-9 for k in range(3000)]
+    short = [0.0 if t < 20e-9 else 0.19 * (1 - math.exp(-(t - 20e-9) / tau)) for t in times]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, short, 20e-9, 0.2)
+
+
+def test_settling_still_level_fails():
+    times = [k * 1e-9 for k in range(300)]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, [-0.009] * len(times), 20e-9, 0.2)
+
+
+def test_settling_wrong_sign_fails():
+    tau = 10e-9
+    times = [k * 0.1e-9 for k in range(3000)]
+    rising = [0.0 if t < 20e-9 else 0.2 * (1 - math.exp(-(t - 20e-9) / tau)) for t in times]
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, rising, 20e-9, -0.2)
+
+
 def test_settling_never_fails():
     times = [k * 1e-9 for k in range(100)]
     values = [math.sin(t * 1e8) for t in times]
@@ -163,10 +185,12 @@ def test_cli_settle_last_phase(tmp_path):
     values = [0.1 if t < t0 else -0.1 + 0.2 * math.exp(-(t - t0) / tau) for t in times]
     path = tmp_path / "settle.txt"
     write_wrdata(path, times, values, phi2, phi2e)
-    done = run_tool("settle", str(path), "0.2")
+    assert run_tool("settle", str(path), "0.2").returncode != 0
+    done = run_tool("settle", str(path), "-0.2")
     assert done.returncode == 0, done.stderr
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(values["t_settle_ns"]) == pytest.approx(tau * math.log(1000) * 1e9, rel=0.02)
+    assert float(values["step_v"]) == pytest.approx(-0.2, abs=1e-4)
 
 
 def test_cli_margin_known(tmp_path):

@@ -12,7 +12,9 @@ from spice_run import ROOT, RunError, count_deck, run_all, signoff_env  # noqa: 
 
 def main():
     folder = signoff_env("SIGNOFF_DIR")
-    params = {"t_pd": "2u", "t_rst": "3u", "t_rel": "5u", "t_ten": "6u",
+    # TEST_EN is set before the RST_N pulse here, the production order of
+    # the port table, while the testmode bench raises it after the pulse.
+    params = {"t_pd": "2u", "t_rst": "3u", "t_rel": "5u", "t_ten": "2.5u",
               "vdiff": "0", "t_stop": "170u"}
     model = subprocess.Popen([sys.executable, os.path.join(ROOT, "tools", "model_bench.py"), "count"],
                              stdout=subprocess.PIPE, text=True,

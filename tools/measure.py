@@ -5,7 +5,8 @@
 """Measurements on ngspice `wrdata` output.
 
   measure.py count FILE [--window 256]       ones in the count window, from the bitstream
-  measure.py settle FILE STEP [--tol 1e-3]    settling time in the last phi2 of the record
+  measure.py settle FILE STEP [--tol 1e-3]    settling time in the last phi2 of the record,
+                                              which must end within 1 % of STEP from its start
   measure.py margin FILE                     unity-gain frequency and phase margin
   measure.py vx FILE T0 T1                   mean virtual ground at the ends of phi2
   measure.py ready FILE T_PD                 start-up time of common modes and virtual grounds
@@ -93,19 +94,24 @@ def count_window(times, bitstream, int_rst, clock, vdd, window=256):
     return sum(1 for t in edges[1:window + 1] if sample(times, bitstream, t) > half)
 
 
-def settling_time(times, values, t0, step, tol=1e-3):
+def settling_time(times, values, t0, step, tol=1e-3, end_tol=0.01):
     """Time from t0 until values stay within tol*|step| of their final value.
 
     The final value is the mean of the last 5 % of the record, which must
-    itself lie inside the band.
+    itself lie inside the band, and must lie within end_tol*|step| of the
+    level at t0 plus step. A 55 dB integrator in its phi2 loop (feedback
+    factor 0.77) ends 0.23 % short, well inside the default 1 %.
     """
     if step == 0:
         raise MeasureError("step must not be zero")
+    start = sample(times, values, min(max(t0, times[0]), times[-1]))
     tail = [v for t, v in zip(times, values) if t >= times[-1] - 0.05 * (times[-1] - t0)]
     final = sum(tail) / len(tail)
     band = tol * abs(step)
     if any(abs(v - final) > band for v in tail):
         raise MeasureError("never settles within the record")
+    if abs(final - (start + step)) > end_tol * abs(step):
+        raise MeasureError(f"ends at {final - start:+.5g} from its start, {step:+.5g} expected")
     last_out = None
     for t, v in zip(times, values):
         if t >= t0 and abs(v - final) > band:
@@ -208,6 +214,7 @@ def main(argv):
         if len(inside) < 10:
             raise MeasureError("too few points inside the phase")
         settle = settling_time([t for t, _ in inside], [v for _, v in inside], t0, float(argv[3]), tol)
+        print(f"step_v = {sample(times, values, t1) - sample(times, values, t0):.5f}")
         print(f"t_settle_ns = {settle * 1e9:.3f}")
         print(f"phase_ns = {(t1 - t0) * 1e9:.3f}")
     elif verb == "margin":

@@ -292,7 +292,7 @@ xbias ibias pd ib1 ib2 vdd vss bias
 
 * OTA in halves
 xcore gp   gn   vop  von  <ib> cmc  vdd  vss  <ota>_core
-xcmfb vop  von  <ib> vcmo cmc  phi1 phi2 vdd  vss  <ota>_cmfb
+xcmfb vop  von  <ib> vcmo cmc  phi1 phi2 vss  vdd  vss  <ota>_cmfb
 bcrp  vop  vcmo i = {gcr}*(v(vop) - v(cmc) - v(vcmo) + v(<ib>))
 bcrq  <ib> cmc  i = {gcr}*(v(vop) - v(cmc) - v(vcmo) + v(<ib>))
 bcrn  von  vcmo i = {gcr}*(v(von) - v(cmc) - v(vcmo) + v(<ib>))
@@ -309,6 +309,12 @@ cpn   fn   0    <cp>
 clp   vop  0    <cl>
 cln   von  0    <cl>
 <extra_load>
+
+* Noise holds. The pair's gate current would charge the capacitive virtual
+* grounds and read as 1/f^2 noise, which the switched integrator resets each
+* period, so both grounds are held during the noise run only.
+chgp  fp   0    1e-18
+chgn  fn   0    1e-18
 
 * DC servo through chokes
 vsvp  sp   0    {vx + 0.5*vdm}
@@ -328,11 +334,15 @@ itn   0    gn   dc 0 ac {-di}
 set num_threads=1
 set wr_singlescale
 
-* input-referred noise, differential
+* input-referred noise, differential, grounds held
+alter chgp = 1
+alter chgn = 1
 noise v(vop,von) vtp dec 20 10 10meg
 setplot noise1
 wrdata <name>_noise.txt inoise_spectrum
 destroy all
+alter chgp = 1e-18
+alter chgn = 1e-18
 
 * gain at both output levels
 alterparam dv = 1

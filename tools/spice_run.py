@@ -27,12 +27,29 @@ def count_deck(title, params):
              ".option method=gear trtol=20 cshunt=1e-14",
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
-    lines += [f".param {name} = {value}" for name, value in params.items()]
+    lines += [f".param {name} = {value}" for name, value in dict({"t_ramp": "1u"}, **params).items()]
     lines += [f'.model dsm_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/dsm_test"]',
               f".include {ROOT}/bench/dsm_top.inc",
               f".include {ROOT}/bench/count_readout.inc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bench_deck(path, replace=None):
+    """A plain bench deck on signoff's header and cells, with lines replaced."""
+    with open(os.path.join(ROOT, path)) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise RunError(f"{path}: no line '{old}' to replace")
+        text = text.replace(old, new)
+    lines = text.splitlines()
+    if not lines:
+        raise RunError(f"{path} is empty")
+    deck = [lines[0],
+            f".include {signoff_env('SIGNOFF_HEADER')}",
+            f".include {signoff_env('SIGNOFF_NETLIST')}"] + lines[1:]
+    return "\n".join(deck) + "\n"
 
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

@@ -1,0 +1,265 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst  Block benches at the crossings of the ranges
+.. ----------------------------------------------------------------------------
+
+==================================
+Hoopoe-Delta crossing runs
+==================================
+
+1. Runs
+=======
+
+The signed-off corners pair slow transistors with the low supply and cold,
+and fast transistors with the high supply and heat. The block benches were
+also run once at the crossings that the specification's ranges allow, with
+``make crossings`` (``bench/crossings.toml``, ``signoff sim`` with the
+schematics and estimated wire loads) on 2026-12-25. The corners are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - rppd and cmim
+   * - ``ss_cold_low``
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ``ff_hot_low``
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ``ss_hot_high``
+     - ss
+     - 1.32
+     - 85
+     - wcs
+   * - ``ff_passives_wcs``
+     - ff
+     - 1.32
+     - 85
+     - wcs
+   * - ``ss_passives_bcs``
+     - ss
+     - 1.08
+     - -40
+     - bcs
+
+2. Results
+==========
+
+Every bench ran to its end at every crossing and no block stopped working.
+The table below gives the main figure of each block. The whole-core benches
+were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_hot_high
+     - ff_passives_wcs
+     - ss_passives_bcs
+   * - ``clkgen.nonoverlap_ns``
+     - 16.6
+     - 9.45
+     - 13.2
+     - 11.9
+     - 12.7
+   * - ``clkgen.early_lead_ns``
+     - 5.52
+     - 3.27
+     - 4.69
+     - 4.5
+     - 3.96
+   * - ``clkgen.phase_min_ns``
+     - 226
+     - 234
+     - 230
+     - 231
+     - 230
+   * - ``clkgen.pd_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``clkgen.logic_ok``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``swboot.ron_max_sig``
+     - 891
+     - 788
+     - 543
+     - 497
+     - 1016
+   * - ``swboot.oxide_max_v``
+     - 1.16
+     - 1.09
+     - 1.33
+     - 1.33
+     - 1.17
+   * - ``swboot.excursion_max_v``
+     - 0.155
+     - 0.0748
+     - 0.0936
+     - 0.079
+     - 0.158
+   * - ``switches.input_ohm``
+     - 412
+     - 366
+     - 254
+     - 234
+     - 456
+   * - ``switches.sample2_ohm``
+     - 1298
+     - 1119
+     - 693
+     - 618
+     - 1564
+   * - ``switches.cmfb_ohm``
+     - 2045
+     - 1542
+     - 849
+     - 728
+     - 2638
+   * - ``switches.fixed_vref_ohm``
+     - 1969
+     - 1470
+     - 1070
+     - 937
+     - 2115
+   * - ``comparator.t_dec_ns``
+     - 1.8
+     - 1.08
+     - 1.16
+     - 0.791
+     - 1.8
+   * - ``comparator.resolves``
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``comparator.excursion_max_v``
+     - 0.144
+     - 0.132
+     - 0.172
+     - 0.16
+     - 0.144
+   * - ``bias.ib1_ua``
+     - 9.77
+     - 10.2
+     - 10
+     - 10.3
+     - 9.77
+   * - ``bias.ib2_ua``
+     - 2.06
+     - 2.94
+     - 2.35
+     - 2.97
+     - 2.06
+   * - ``dividers.vtest_mv``
+     - 124
+     - 124
+     - 124
+     - 124
+     - 124
+   * - ``dividers.vcmi_v``
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.35
+   * - ``ota1_dc.gain_db``
+     - 63.1
+     - 60.1
+     - 60.9
+     - 60.1
+     - 63.1
+   * - ``ota1_dc.vsd_margin_mv``
+     - 200
+     - 167
+     - 114
+     - 128
+     - 200
+   * - ``ota1_dc.flicker_v2``
+     - 5.23e-11
+     - 7.29e-11
+     - 8.49e-11
+     - 7.38e-11
+     - 5.23e-11
+   * - ``ota1_loop.pm_deg``
+     - 85.2
+     - 66
+     - 73.6
+     - 74.5
+     - 74.9
+   * - ``ota1_loop.cm_pm_deg``
+     - 69.4
+     - 58.4
+     - 64.5
+     - 64
+     - 63.7
+   * - ``ota1_loop.gbw_mhz``
+     - 21.7
+     - 19.4
+     - 15.8
+     - 16.1
+     - 26.5
+   * - ``ota2_loop.pm_deg``
+     - 91
+     - 77.6
+     - 82.6
+     - 83.3
+     - 83.6
+   * - ``ota2_loop.cm_pm_deg``
+     - 69.4
+     - 54.6
+     - 62.7
+     - 61.2
+     - 63.4
+   * - ``powerdown.i_pd_ua``
+     - 0.0802
+     - 0.443
+     - 0.0865
+     - 0.535
+     - 0.0757
+   * - ``model.ota1_beta``
+     - 0.754
+     - 0.739
+     - 0.76
+     - 0.756
+     - 0.735
+   * - ``model.ota1_gbw_mhz``
+     - 21.3
+     - 19.6
+     - 15.7
+     - 16.3
+     - 26
+   * - ``model.sndr_db``
+     - 88.5
+     - 86.5
+     - 86.5
+     - 86.8
+     - 87.5
+
+3. Observations
+===============
+
+No crossing case missed a row of the specification or a limit of the design
+notes, so no case was added as a row. Fast transistors at the low supply
+give the shortest non-overlap (9.5 ns) and slow transistors hot at the high
+supply the lowest OTA1 bandwidth (15.7 MHz, beta·GBW of 11.9 MHz against the
+9 MHz the settling needs). The boot cells' largest oxide voltage tracks the
+supply (1.33 V at 1.32 V), and their largest node excursion beyond a rail
+is 0.16 V, at the bottom plate of a switch whose input sits at VSS.
