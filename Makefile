@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl sim check test signoff ekv crossings clean
+.PHONY: all rtl sim check test signoff ekv crossings core clean
 
 all: rtl
 
@@ -19,7 +19,7 @@ build/rtl/dsm_test: rtl/dsm_test.sv
 
 # test-mode conversion at the typical corner
 sim: rtl
-	$(SIGNOFF) sim $(CONFIG) testmode --corner tt | tee build/sim.log
+	$(SIGNOFF) sim bench/core.toml testmode --corner tt --out build/sim | tee build/sim.log
 	@awk -F'[=, ]+' '/^testmode tt:/ { for (i = 1; i <= NF; i++) { if ($$i == "count") c = $$(i+1); if ($$i == "pass") p = $$(i+1) } } \
 	  END { if (c == "") exit 1; printf "TEST_COUNT = %d\nTEST_PASS  = %d\n", c, p }' build/sim.log
 
@@ -44,6 +44,11 @@ crossings: rtl
 	mkdir -p build
 	$(SIGNOFF) sim bench/crossings.toml clkgen swboot switches comparator bias dividers ota1_dc \
 	  ota1_loop ota2_loop powerdown model --corner $(CROSSINGS) --out build/crossings -j 2 | tee build/crossings.log
+
+# whole-core count runs to their end, outside CI (hours of one core each)
+core: rtl
+	mkdir -p build
+	$(SIGNOFF) sim bench/core.toml testmode convert transfer agreement power --out build/core -j 8 | tee build/core.log
 
 clean:
 	rm -rf build

@@ -201,3 +201,41 @@ covers the repairs made after the first cut, with figures from
    floated low and the CMFB PMOS fed the load diode (66 uA at tt). A PMOS
    now holds cmc at VDD while PD is high. The ``powerdown`` bench gives
    0.12, 0.10 and 0.55 uA at tt, slow and fast.
+
+5.7 Reset switch held on through the hold
+   The bootstrapped switch that shorts the integrator outputs in reset was
+   held on for the whole 64-clock hold. Its boosted gate leaked down to
+   VDD within it, so at slow the switch opened and the first integrator
+   left reset with -0.41 V across its outputs (``settling`` at slow, seen
+   with the outputs' and the switch's nodes saved). That was why the
+   settling step at slow ended at -9 mV in the first cut. The switch now
+   closes in phi1 only, gated by ``swnand`` from phi1 and rst, so its boot
+   capacitor is recharged in every phi2. In the same run at slow the
+   outputs end each reset phi1 within 22 mV of each other.
+
+5.8 CMFB output switches
+   The CMFB output switches were scaled to a quarter (k = 0.25), so their
+   25 fF boot capacitor lifted the gate only a little over the fixed gate
+   load, and the ``switches`` bench gave 1.1 MOhm at slow (-3 sigma of
+   threshold). They now use k = 1, which gives 2.0 kOhm there.
+
+5.9 Newton trials outside the rails
+   With the repairs above the core runs still stopped with "timestep too
+   small" at random edges when the truncation test was loose (trtol of 3
+   to 20, with or without 10 fF on every node, gear or trapezoidal, with
+   20 or 100 Newton iterations allowed). A diagnostic build of the kit's
+   PSP source showed the first trial of each failing step carrying small
+   logic nodes (the outputs of the group gates and of the boost cells'
+   inverters) 1 to 2 V past a rail as a clock phase switched within a
+   long step, and the boot-cell nodes behind them to several volts. The
+   kit's PSP has no Newton limiting, and ngspice evaluates its devices at
+   the last iterate when it retries a step with a shorter one, so the
+   retries start from the runaway and the step is cut to its minimum.
+   With trtol = 1 every run went through: the settling bench at slow ran
+   in 15 to 18 minutes (132 to 134 ns with trtol of 1 and 2, the KLU and
+   Sparse solvers), against stops at 4 to 21 us with trtol = 7. The price
+   is about 850 time points and 3,700 Newton iterations a clock cycle
+   (``.options acct`` over ten cycles of the settling bench at slow, 11 s
+   of one core a cycle), and 16 s a cycle for the whole core at tt, so a
+   count run of about 350 cycles takes about 90 minutes. Device evaluation
+   is 87 % of that time, and the KLU solver did not change it much.

@@ -151,8 +151,10 @@ design notes (section 5) give the figures of each repair.
      - blocker
      - Early phases lead at the fall only. The boot cells' discharge node
        is driven in both phases by a local inverter, and every inner node
-       carries an estimated wire load. Every bench runs with gear and
-       reltol = 1e-4, and VREF comes through the 50 Ohm bench source.
+       carries an estimated wire load. The output reset switch closes in
+       phi1 only. Every bench runs with gear, reltol = 1e-4 and trtol = 1
+       (no 10 fF on every node), and VREF comes through the 50 Ohm bench
+       source. Design notes 5.1, 5.3, 5.7 and 5.9 give the runs.
      - ``clkgen`` (``early_rise_ns``), ``swboot`` (``excursion_max_v``),
        ``comparator`` (``excursion_max_v``), and every core bench at tt,
        slow and fast.
@@ -209,7 +211,8 @@ design notes (section 5) give the figures of each repair.
      - The power bench ran as a command bench because of a heap error
        seen only under signoff.
      - minor
-     - See ``signoff/pending`` and the design notes.
+     - Not found. The bench stays a command bench, listed in
+       ``signoff/pending`` with what was seen.
      - ``power``.
    * - C10
      - CI time with every core run going through.
@@ -217,4 +220,7 @@ design notes (section 5) give the figures of each repair.
      - Start-up stops 8 us past its limit, the agreement run uses the
        production order (TEST_EN before the RST_N pulse) so it is not the
        test-mode run again, and benches save only the vectors they read.
+       With trtol = 1 a count run needs more CPU time than CI has for
+       eleven of them, so those benches stop at 15 minutes in CI and are
+       listed in ``signoff/pending``; ``make core`` runs them to the end.
      - The CI wall time and the longest run in the README.

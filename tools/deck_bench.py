@@ -11,22 +11,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_run import ROOT, RunError, run_all, signoff_env  # noqa: E402
+from spice_run import RunError, bench_deck, run_all, signoff_env  # noqa: E402
 
 
 def main(argv):
     if len(argv) != 2:
         raise RunError(__doc__)
-    with open(os.path.join(ROOT, argv[1])) as handle:
-        lines = handle.read().replace("$ROOT", ROOT).splitlines()
-    if not lines:
-        raise RunError(f"{argv[1]} is empty")
-    deck = [lines[0],
-            ".option method=gear trtol=20 cshunt=1e-14",
-            f".include {signoff_env('SIGNOFF_HEADER')}",
-            f".include {signoff_env('SIGNOFF_NETLIST')}"] + lines[1:]
     folder = os.path.join(signoff_env("SIGNOFF_DIR"), "deck")
-    results = run_all({"deck": (folder, "\n".join(deck) + "\n")})["deck"]
+    results = run_all({"deck": (folder, bench_deck(argv[1]))})["deck"]
     if not results:
         raise RunError("the deck printed no figure")
     for name, value in results.items():

@@ -94,17 +94,19 @@ def count_window(times, bitstream, int_rst, clock, vdd, window=256):
     return sum(1 for t in edges[1:window + 1] if sample(times, bitstream, t) > half)
 
 
-def settling_time(times, values, t0, step, tol=1e-3, end_tol=0.01):
+def settling_time(times, values, t0, step, tol=1e-3, end_tol=0.01, start=None):
     """Time from t0 until values stay within tol*|step| of their final value.
 
     The final value is the mean of the last 5 % of the record, which must
     itself lie inside the band, and must lie within end_tol*|step| of the
-    level at t0 plus step. A 55 dB integrator in its phi2 loop (feedback
-    factor 0.77) ends 0.23 % short, well inside the default 1 %.
+    start level plus step. The start level is the value at t0 unless given.
+    A 55 dB integrator in its phi2 loop (feedback factor 0.77) ends 0.23 %
+    short, well inside the default 1 %.
     """
     if step == 0:
         raise MeasureError("step must not be zero")
-    start = sample(times, values, min(max(t0, times[0]), times[-1]))
+    if start is None:
+        start = sample(times, values, min(max(t0, times[0]), times[-1]))
     tail = [v for t, v in zip(times, values) if t >= times[-1] - 0.05 * (times[-1] - t0)]
     final = sum(tail) / len(tail)
     band = tol * abs(step)
@@ -209,12 +211,20 @@ def main(argv):
         tol = float(argv[argv.index("--tol") + 1]) if "--tol" in argv else 1e-3
         vdd = float(argv[argv.index("--vdd") + 1]) if "--vdd" in argv else 1.2
         times, (values, phi2, phi2e) = read_wrdata(path, 3)
+        # The start level is the held level in the middle of the phi1 before,
+        # 120 ns ahead of phi2, because the switches that open at the end of
+        # phi1 kick the output for a few ns before phi2 rises. The phase is
+        # cut 2 ns before phi2e's half-supply crossing, where the top-plate
+        # switch starts to open.
         t0, t1 = last_phase(times, phi2, phi2e, vdd)
+        t1 -= 2e-9
+        start = sample(times, values, t0 - 120e-9)
         inside = [(t, v) for t, v in zip(times, values) if t0 <= t <= t1]
         if len(inside) < 10:
             raise MeasureError("too few points inside the phase")
-        settle = settling_time([t for t, _ in inside], [v for _, v in inside], t0, float(argv[3]), tol)
-        print(f"step_v = {sample(times, values, t1) - sample(times, values, t0):.5f}")
+        settle = settling_time([t for t, _ in inside], [v for _, v in inside], t0, float(argv[3]), tol,
+                               start=start)
+        print(f"step_v = {sample(times, values, t1) - start:.5f}")
         print(f"t_settle_ns = {settle * 1e9:.3f}")
         print(f"phase_ns = {(t1 - t0) * 1e9:.3f}")
     elif verb == "margin":

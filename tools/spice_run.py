@@ -24,7 +24,6 @@ def signoff_env(name):
 def count_deck(title, params):
     """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
     lines = [title,
-             ".option method=gear trtol=20 cshunt=1e-14",
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
     lines += [f".param {name} = {value}" for name, value in dict({"t_ramp": "1u"}, **params).items()]
@@ -56,9 +55,12 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 def spiceinit():
-    """The kit's device models and the run settings that signoff's own decks get."""
+    """The kit's device models and the run settings that signoff's own decks get.
+
+    The simulator options come with signoff's header, from signoff/dsm.toml.
+    """
     osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set xtrtol=20"]
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {os.path.join(osdi, name)}" for name in OSDI]
     return "\n".join(lines) + "\n"
 
