@@ -21,13 +21,19 @@ def signoff_env(name):
     return value
 
 
+# ngspice lowercases the netlist, model strings too, so the compiled logic is
+# linked into each run folder and named there without a path.
+LOGIC = os.path.join(ROOT, "build", "rtl", "dsm_test")
+LOGIC_ARG = "$ROOT/build/rtl/dsm_test"
+
+
 def count_deck(title, params):
     """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
     lines = [title,
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
     lines += [f".param {name} = {value}" for name, value in dict({"t_ramp": "1u"}, **params).items()]
-    lines += [f'.model dsm_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/dsm_test"]',
+    lines += ['.model dsm_logic d_cosim simulation="ivlng" sim_args=["./dsm_test"]',
               f".include {ROOT}/bench/dsm_top.inc",
               f".include {ROOT}/bench/count_readout.inc",
               ".end"]
@@ -37,7 +43,7 @@ def count_deck(title, params):
 def bench_deck(path, replace=None):
     """A plain bench deck on signoff's header and cells, with lines replaced."""
     with open(os.path.join(ROOT, path)) as handle:
-        text = handle.read().replace("$ROOT", ROOT)
+        text = handle.read().replace(LOGIC_ARG, "./dsm_test").replace("$ROOT", ROOT)
     for old, new in (replace or {}).items():
         if old not in text:
             raise RunError(f"{path}: no line '{old}' to replace")
@@ -67,6 +73,11 @@ def spiceinit():
 
 def prepare(folder, deck):
     os.makedirs(folder, exist_ok=True)
+    if not os.path.exists(LOGIC):
+        raise RunError(f"{LOGIC} is missing: run make rtl first")
+    link = os.path.join(folder, "dsm_test")
+    if not os.path.lexists(link):
+        os.symlink(LOGIC, link)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(spiceinit())
     with open(os.path.join(folder, "run.sp"), "w") as handle:
