@@ -239,3 +239,24 @@ covers the repairs made after the first cut, with figures from
    of one core a cycle), and 16 s a cycle for the whole core at tt, so a
    count run of about 350 cycles takes about 90 minutes. Device evaluation
    is 87 % of that time, and the KLU solver did not change it much.
+
+5.10 Count runs and CI time
+   A 12 us convert deck at tt (PD falling at 2 us, about 25 clock cycles)
+   took 244 to 261 s of one core: 25,397 time points (6,735 of them
+   rejected) and 86,655 Newton iterations, 87 % of the time in device
+   evaluation (the core holds 621 instances of the kit's compact models,
+   2.6 ms an iteration). About nine time points in ten fall in the 28 ns
+   after each clock edge, in six bursts (the phase ends, the early and main
+   phase starts, the comparator clock); between the bursts the step sits at
+   its 5 ns limit. Runs of the same deck with trtol = 2 and 3 and with
+   itl4 = 30 in the options gave the same 25,397 points and 86,655
+   iterations: with d_cosim in a deck, ngspice prints "Reducing trtol to 1
+   for xspice 'A' devices" and uses trtol = 1 whatever the options say
+   (only the control variable xtrtol overrides it, as section 4.3 did, and
+   section 5.9 shows those runs stopping). The trapezoidal method at
+   trtol = 1 took 187 s (19,003 points), 23 % less, far from the factor of
+   about four that the thirteen whole-core count runs need to fit in CI,
+   and section 4.2 saw it stop at VREF, so gear stays. These three tries
+   (a looser truncation test, the options that ngspice overrides, the
+   trapezoidal method) are recorded here; the count rows are run to their
+   end by ``make core`` and stay in ``signoff/pending`` for CI.
