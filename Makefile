@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl sim check test signoff ekv crossings core clean
+.PHONY: all rtl layout sim check test signoff ekv crossings core clean
 
-all: rtl
+all: rtl layout
 
 # logic for the transistor benches
 rtl: build/rtl/dsm_test
@@ -16,6 +16,13 @@ rtl: build/rtl/dsm_test
 build/rtl/dsm_test: rtl/dsm_test.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn cells, written to build/gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+layout:
+	$(KLAYOUT) layout/switches.py
+	$(KLAYOUT) layout/ota1.py
+	$(KLAYOUT) layout/caparray.py
 
 # test-mode conversion at the typical corner
 sim: rtl
@@ -32,7 +39,7 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)'
 
-check: rtl test signoff
+check: rtl layout test signoff
 
 # EKV characterisation table, doc/ekv_tt.csv
 ekv:
