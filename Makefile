@@ -18,7 +18,8 @@ build/rtl/dsm_test: rtl/dsm_test.sv
 	iverilog -g2012 -o $@ $<
 
 # drawn cells, written to build/gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 layout:
 	$(KLAYOUT) layout/switches.py
 	$(KLAYOUT) layout/ota1.py
