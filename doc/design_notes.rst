@@ -260,3 +260,56 @@ covers the repairs made after the first cut, with figures from
    (a looser truncation test, the options that ngspice overrides, the
    trapezoidal method) are recorded here; the count rows are run to their
    end by ``make core`` and stay in ``signoff/pending`` for CI.
+
+6. Layout
+=========
+
+The notes below come from the first drawings of OTA1's core
+(``layout/ota1.py``), the switch and gate cells (``layout/switches.py``) and
+the first integrator's capacitor array (``layout/caparray.py``), each checked
+with ``signoff run --only drc,lvs,pex`` on a scratch configuration that
+lists the cell (2026-12-25, commit cd2af73). The schematics of the switch
+cells were compared without their estimated wire-load capacitors, which
+LVS refuses.
+
+6.1 Implant gaps between PMOS rows
+   PMOS PCells placed 0.5 um apart left gaps in the P+ implant below its
+   minimum space (29 pSD.b errors in OTA1's core). One P+ rectangle now
+   covers each PMOS row.
+
+6.2 Small Metal2 pads and via ends
+   The vdd buses of OTA1's core stopped at the dummies' outer strips, so
+   their vias had no Metal2 end margin (M2.c1), and the pads under the ib
+   and nb vias were below the minimum Metal2 area (M2.d). The buses run
+   0.2 um past the dummies and the pads are 0.6 um wide.
+
+6.3 Input pair too far from a well tie
+   The maximal deck found P+ of the input pair more than 20 um from an
+   n-well tie (LU.a). An ntap1 strip now runs between the pair row and the
+   bias row.
+
+6.4 Buried-layer spacing of the well ties
+   The ntap1 PCell draws nBuLay, and a strip and a column of ties 1.02 um
+   apart broke NBL.b (1.5 um). The strips end 2.2 um from the columns. In
+   the switch cells the same layer near a cell edge would break NBL.c to
+   NBL.e against a neighbour, so every well and tie keeps a fixed distance
+   from the edges, and all cells were placed mirrored and flipped in two
+   abutting rows and run through the kit's main and maximal decks without an
+   error.
+
+6.5 Close vias on one track
+   Two vias of one net on one track of the boot cells were closer than
+   0.22 um (V1.b, M1.b). The second via is now a Metal1 bridge to the first.
+
+6.6 Boot-node capacitance
+   The first floorplan of ``swboot`` gave 6.9 fF on the boosted gate and
+   5.6 fF on pg against the schematic's estimates of 3 and 2 fF. Moving the
+   PMOS gates into the middle channel gave 5.0, 3.5 and 2.7 fF on gate, pg
+   and dm. The benches still use the estimates, so the boost with the drawn
+   capacitance is not simulated yet.
+
+6.7 Coupling between the integrator outputs
+   The vop and von tracks of the capacitor array ran side by side 0.6 um
+   apart in every channel, for 168 fF between them. They now run on the
+   opposite sides of each channel, which gives 89 fF, and sin and sip are
+   3.6 um apart (101 fF).

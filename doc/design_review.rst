@@ -220,7 +220,12 @@ design notes (section 5) give the figures of each repair.
      - Start-up stops 8 us past its limit, the agreement run uses the
        production order (TEST_EN before the RST_N pulse) so it is not the
        test-mode run again, and benches save only the vectors they read.
-       With trtol = 1 a count run needs more CPU time than CI has for
-       eleven of them, so those benches stop at 15 minutes in CI and are
-       listed in ``signoff/pending``; ``make core`` runs them to the end.
-     - The CI wall time and the longest run in the README.
+       A count run takes about 100 minutes of one core with trtol = 1,
+       which ngspice imposes wherever d_cosim is in a deck. A looser
+       truncation test, options that ngspice overrides and the trapezoidal
+       method were tried (design notes 5.9 and 5.10) and none gives the
+       factor of four that thirteen count runs need. Those benches stop at
+       15 minutes in CI and are listed in ``signoff/pending``, and
+       ``make core`` runs them to the end.
+     - The CI wall time and the longest run, and the ``make core``
+       figures, in the README.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ota1.py  Layout of the first-stage OTA core, ota1_core
+# ota1.py  Layout of the first-stage OTA and its core
 # ----------------------------------------------------------------------------
 # Run from the project root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py
@@ -444,7 +444,300 @@ via_grid("m2", NB_X - 0.3, BIAS_Y + PMOS_DRAIN[0], NB_X + 0.3, BIAS_Y + PMOS_DRA
 via_grid("m1", NB_X - 0.3, NMOS_Y - 0.52, NB_X + 0.3, NMOS_Y - 0.26)
 via_grid("m2", NB_X - 0.3, NMOS_Y - 0.52, NB_X + 0.3, NMOS_Y - 0.26)
 
+core = top
+core_options = db.SaveLayoutOptions()
+core_options.add_cell(core.cell_index())
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-bbox = top.dbbox()
+layout.write(OUTPUT, core_options)
+bbox = core.dbbox()
 print("%s: %.2f x %.2f um" % (OUTPUT, bbox.width(), bbox.height()))
+
+# ============================================================================
+# ota1: the core with its switched-capacitor CMFB below it
+# ============================================================================
+# The helpers above draw into `top`, which from here on is the cell ota1.
+OTA_OUTPUT = os.path.join("build", "gds", "ota1.gds")
+top = layout.create_cell("ota1")
+top.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+
+# Pads on Metal3, 1.2 um square, at the cell boundary
+#   top edge      vip  (-34.35, 92.4)   vop (-28.17, 92.4)
+#                 von  ( 28.17, 92.4)   vin ( 34.35, 92.4)
+#   bottom edge   ib   (-46.00, -70.8)  vcmo (-42.50, -70.8)  phi1 (-39.00, -70.8)
+#                 phi2 ( 39.00, -70.8)  pd   ( 48.50, -70.8)
+#   rails         vdd  Metal3, y 89.10 to 91.30, full width
+#                 vss  Metal3, y -69.80 to -67.40, full width
+HALF_WIDTH   = 54.4
+PAD          = 1.2
+TOP_PAD_Y    = 91.8
+BOTTOM_PAD_Y = -71.4
+VDD_RAIL     = (89.1, 91.3)
+VSS_RAIL     = (-69.8, -67.4)
+VSS_STRAP    = 51.0
+VDD_STRAP    = 53.4
+
+# CMFB rows, from the core down
+NMOS_ROW     = -15.0
+PTAP_Y       = -18.0
+UPPER_TOP    = -19.8
+LOWER_TOP    = -30.8
+TRACK_PITCH  = 0.8
+ROW_Y        = -66.2
+
+UPPER = ["vop", "von", "crtp", "crtn", "crbp", "crbn", "gb1", "gb2", "vcmo", "cmc", "ib", "pd", "pdb"]
+LOWER = ["vop", "von", "crtp", "crtn", "vcmo", "gb1", "gb2", "phi1", "offs", "phi2"]
+
+
+def track(channel, net):
+    if channel == "upper":
+        return UPPER_TOP - TRACK_PITCH * UPPER.index(net)
+    return LOWER_TOP - TRACK_PITCH * LOWER.index(net)
+
+
+# Metal4 drops from the terminals to Metal3 tracks. Nets of the cell row
+# use the lower channel and nets of the core, capacitors and switches the
+# upper one, so that no two drops share a column.
+drops = []
+
+
+def drop(net, channel, x, y):
+    drops.append((net, channel, x, y))
+
+
+def stack(x, y, lower="m1", upper="m4"):
+    via_stack(lower, upper, x, y, 0.5, 0.5)
+
+
+def pad(net, x, y):
+    via_grid("m3", x - PAD / 2, y, x + PAD / 2, y + PAD)
+    label("m3", net, x - PAD / 2, y, x + PAD / 2, y + PAD)
+
+
+# ----------------------------------------------------------------------------
+# Switch cells from layout/switches.py
+# ----------------------------------------------------------------------------
+def load(name):
+    source = db.Layout()
+    source.read(os.path.join("build", "gds", name + ".gds"))
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    return cell
+
+
+def place(cell, x, mirror):
+    rotation = db.Trans.M90 if mirror else db.Trans.R0
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, um(x), um(ROW_Y))))
+
+
+swboot_cell = load("swboot")
+swinv_cell = load("swinv")
+vrefboost_cell = load("vrefboost")
+place(vrefboost_cell, -36.0, False)
+place(swboot_cell, -14.4, False)
+place(swinv_cell, -1.9, False)
+place(swboot_cell, 14.4, True)
+place(vrefboost_cell, 36.0, True)
+
+
+def port(origin, mirror, net, channel_x, y, via2=False):
+    """Rise from a cell's port track or link column to the lower channel."""
+    x = origin - channel_x if mirror else origin + channel_x
+    y += ROW_Y
+    if via2:
+        via_grid("m2", x - 0.15, y - 0.1, x + 0.15, y + 0.1)
+    via_grid("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    drop(net, "lower", x, y)
+
+
+# offsets of the port tracks and link columns in the cells' own frame
+for origin, mirror, side in ((-14.4, False, "p"), (14.4, True, "n")):
+    port(origin, mirror, "vop" if side == "p" else "von", 2.15, 4.8, via2=True)
+    port(origin, mirror, "crt" + side, 2.8, 5.35, via2=True)
+    port(origin, mirror, "offs", 3.35, 9.0)
+    port(origin, mirror, "phi1", 4.75, 8.4)
+port(-1.9, False, "phi1", 0.7, 5.2)
+port(-1.9, False, "offs", 1.4, 4.8, via2=True)
+for origin, mirror, clock, gate in ((-36.0, False, "phi1", "gb1"), (36.0, True, "phi2", "gb2")):
+    port(origin, mirror, clock, 3.1, 8.4)
+    port(origin, mirror, "vcmo", 4.6, 4.8, via2=True)
+    port(origin, mirror, gate, 7.0, 5.7)
+
+# ----------------------------------------------------------------------------
+# CMFB capacitors, p half mirrored into the n half
+# ----------------------------------------------------------------------------
+# Each bottom plate (Metal5) drops from inside its edge, each top plate
+# reaches a Metal5 island beside the plate through TopMetal1 and TopVia1.
+def capacitor(side, x_inner, y_top, size, top_net, bottom_net):
+    plate = size + 1.2
+    x0 = x_inner - plate if side < 0 else x_inner
+    y0 = y_top - plate
+    pcell("cmim", x0 + 0.6, y0 + 0.6, w="%gu" % size, l="%gu" % size)
+    bottom_x = x_inner + side * 0.3
+    via_grid("m4", bottom_x - 0.25, y0 + 0.05, bottom_x + 0.25, y0 + 0.55)
+    drop(bottom_net, "upper", bottom_x, y0 + 0.3)
+    outer = x0 if side < 0 else x0 + plate
+    island_x = outer + side * 0.55
+    island_y = y0 + plate / 2
+    strip0, strip1 = outer - side * 1.6, island_x + side * 0.63
+    rect("tm1", strip0, island_y - 0.82, strip1, island_y + 0.82)
+    rect("topvia", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
+    rect("m5", island_x - 0.31, island_y - 0.31, island_x + 0.31, island_y + 0.31)
+    via_grid("m4", island_x - 0.25, island_y - 0.25, island_x + 0.25, island_y + 0.25)
+    drop(top_net, "upper", island_x, island_y)
+
+
+for side, half in ((-1, "p"), (1, "n")):
+    capacitor(side, side * 2.0, -2.0, 8.2, "vop" if half == "p" else "von", "cmc")
+    capacitor(side, side * 13.4, -2.0, 5.8, "crt" + half, "crb" + half)
+
+# ----------------------------------------------------------------------------
+# CMFB switches and power-down devices
+# ----------------------------------------------------------------------------
+# Source and drain strips rise to pads on either side of the device, and
+# the gate is contacted below the channel.
+def device(kind, x, finger, left, right, gate, y0=NMOS_ROW):
+    pcell(kind, x, y0, w="%gu" % finger, l="0.13u", ng="1")
+    top_y = y0 + 1.3
+    rect("m1", x + 0.07, y0 + 0.1, x + 0.23, top_y + 0.25)
+    rect("m1", x - 0.75, top_y - 0.25, x + 0.23, top_y + 0.25)
+    rect("m1", x + 0.58, y0 + 0.1, x + 0.74, top_y + 0.25)
+    rect("m1", x + 0.58, top_y - 0.25, x + 1.55, top_y + 0.25)
+    rect("poly", x + 0.255, y0 - 0.48, x + 0.555, y0 - 0.18)
+    rect("cont", x + 0.325, y0 - 0.41, x + 0.485, y0 - 0.25)
+    rect("m1", x + 0.3, y0 - 1.1, x + 0.51, y0 - 0.2)
+    terminals = ((left, x - 0.5, top_y), (right, x + 1.3, top_y), (gate, x + 0.405, y0 - 1.1))
+    for net, px, py in terminals:
+        if net == "vdd":
+            stack(px, py, "m1", "m2")
+            rect("m2", px - 0.2, py, px + 0.2, y0 + 2.4)
+        elif net == "vss":
+            stack(px, py, "m1", "m2")
+            rect("m2", px - 0.2, PTAP_Y + 0.3, px + 0.2, py)
+            via_grid("m1", px - 0.2, PTAP_Y + 0.25, px + 0.2, PTAP_Y + 0.75)
+        else:
+            stack(px, py)
+            drop(net, "upper", px, py)
+
+
+# The n half swaps source and drain, so that its pads mirror the p half's.
+for side, half in ((-1, "p"), (1, "n")):
+    for x, outer, inner, gate in ((-6.0, "crb", "cmc", "gb1"),
+                                  (-9.5, "crb", "ib", "gb2"),
+                                  (-16.0, "crt", "vcmo", "gb2")):
+        if side < 0:
+            device("nmos", x, 0.5, outer + half, inner, gate)
+        else:
+            device("nmos", -x - 0.81, 0.5, inner, outer + half, gate)
+
+device("nmos", 38.0, 0.3, "vss", "pdb", "pd")
+device("pmos", 41.5, 0.3, "vdd", "pdb", "pd")
+device("pmos", 44.5, 0.3, "vdd", "cmc", "pdb")
+pcell("ntap1", 46.5, NMOS_ROW - 0.2, w="1u", l="1u")
+via_grid("m1", 46.7, NMOS_ROW + 0.05, 47.3, NMOS_ROW + 0.55)
+rect("m2", 46.8, NMOS_ROW + 0.05, 47.2, NMOS_ROW + 2.4)
+rect("m2", 40.8, NMOS_ROW + 2.0, VDD_STRAP + 0.4, NMOS_ROW + 2.4)
+via_grid("m2", VDD_STRAP - 0.4, NMOS_ROW + 1.8, VDD_STRAP + 0.4, NMOS_ROW + 2.6)
+rect("nwell", 40.9, NMOS_ROW - 0.6, 48.0, NMOS_ROW + 1.5)
+
+ptap_x0, ptap_x1 = -22.0, 48.0
+pcell("ptap1", ptap_x0, PTAP_Y, w="%gu" % (ptap_x1 - ptap_x0), l="1u")
+rect("m1", -VSS_STRAP - 0.6, PTAP_Y + 0.08, VSS_STRAP + 0.6, PTAP_Y + 0.92)
+
+# ----------------------------------------------------------------------------
+# Nets from the core
+# ----------------------------------------------------------------------------
+# cmc runs down the gap between the Miller capacitors on the centre line,
+# so vop and von see the same wiring. ib follows it two layers lower, on
+# Metal2, to keep the coupling into cmc small.
+CMC_Y = (mpc_gate[0] + mpc_gate[1]) / 2
+via_grid("m3", cmc_x0 + 0.2, mpc_gate[0], cmc_x1 - 0.2, mpc_gate[1])
+rect("m4", -0.15, CMC_Y - 0.15, cmc_x1 - 0.2, CMC_Y + 0.15)
+drop("cmc", "upper", 0.0, CMC_Y)
+
+IB_Y = 77.0
+JOG_Y = 49.3
+via_grid("m3", IB_X - 0.3, IB_Y - 0.25, IB_X + 0.3, IB_Y + 0.25)
+rect("m4", IB_X - 0.15, JOG_Y, IB_X + 0.15, IB_Y)
+via_grid("m3", IB_X - 0.25, JOG_Y - 0.25, IB_X + 0.25, JOG_Y + 0.25)
+rect("m3", IB_X - 0.25, JOG_Y - 0.25, 0.25, JOG_Y + 0.25)
+via_grid("m2", -0.25, JOG_Y - 0.25, 0.25, JOG_Y + 0.25)
+ib_track = track("upper", "ib")
+rect("m2", -0.15, ib_track, 0.15, JOG_Y)
+via_grid("m2", -0.15, ib_track - 0.2, 0.15, ib_track + 0.2)
+
+# vop and von leave the Miller capacitors' bottom plates
+for x, net in ((-23.5, "vop"), (23.5, "von")):
+    via_grid("m4", x - 0.25, 0.1, x + 0.25, 0.6)
+    drop(net, "upper", x, 0.35)
+
+# ----------------------------------------------------------------------------
+# Channels
+# ----------------------------------------------------------------------------
+# Links between the two channels, clear of every drop
+LINKS = {"vop": -27.5, "crtp": -26.5, "gb1": -25.5, "vcmo": -24.5,
+         "von": 27.5, "crtn": 26.5, "gb2": 25.5}
+for net, x in LINKS.items():
+    drop(net, "upper", x, track("lower", net))
+    drop(net, "lower", x, track("lower", net))
+
+BOTTOM_PADS = {"ib": -46.0, "vcmo": -42.5, "phi1": -39.0, "phi2": 39.0, "pd": 48.5}
+for net, x in BOTTOM_PADS.items():
+    channel = "upper" if net in ("ib", "pd") else "lower"
+    drop(net, channel, x, BOTTOM_PAD_Y + PAD / 2)
+    pad(net, x, BOTTOM_PAD_Y)
+
+reach = {}
+for net, channel, x, y in drops:
+    t = track(channel, net)
+    rect("m4", x - 0.15, min(y, t), x + 0.15, max(y, t))
+    via_grid("m3", x - 0.15, t - 0.2, x + 0.15, t + 0.2)
+    reach.setdefault((channel, net), []).append(x)
+for (channel, net), xs in reach.items():
+    t = track(channel, net)
+    rect("m3", min(xs) - 0.25, t - 0.2, max(xs) + 0.25, t + 0.2)
+
+# ----------------------------------------------------------------------------
+# Supplies and top-edge pads
+# ----------------------------------------------------------------------------
+rect("m3", -HALF_WIDTH, VDD_RAIL[0], HALF_WIDTH, VDD_RAIL[1])
+rect("m3", -HALF_WIDTH, VSS_RAIL[0], HALF_WIDTH, VSS_RAIL[1])
+label("m3", "vdd", -HALF_WIDTH, VDD_RAIL[0], -HALF_WIDTH + 2.0, VDD_RAIL[1])
+label("m3", "vss", -HALF_WIDTH, VSS_RAIL[0], -HALF_WIDTH + 2.0, VSS_RAIL[1])
+vdd_tie = well_y1 - 1.5
+for x in (-38.0, -20.0, -8.0, 8.0, 20.0, 38.0):
+    via_grid("m1", x - 1.0, vdd_tie + 0.1, x + 1.0, vdd_tie + 0.9)
+    via_grid("m2", x - 1.0, vdd_tie + 0.1, x + 1.0, vdd_tie + 0.9)
+
+vss_tie = NMOS_Y - 2.0
+for sign in (-1, 1):
+    rect("m3", sign * VDD_STRAP - 0.6, ROW_Y + 13.0, sign * VDD_STRAP + 0.6, VDD_RAIL[0])
+    rect("m3", sign * VSS_STRAP - 0.6, VSS_RAIL[1], sign * VSS_STRAP + 0.6, vss_tie + 0.92)
+
+    # cell rails out to the straps
+    rect("m1", sign * 36.0, ROW_Y, sign * (VSS_STRAP + 0.6), ROW_Y + 0.6)
+    rect("m1", sign * 36.0, ROW_Y + 26.6, sign * (VSS_STRAP + 0.6), ROW_Y + 27.2)
+    rect("m1", sign * 36.0, ROW_Y + 13.0, sign * (VDD_STRAP + 0.6), ROW_Y + 13.6)
+    for y in (ROW_Y + 0.3, ROW_Y + 26.9, PTAP_Y + 0.5):
+        stack(sign * VSS_STRAP, y, "m1", "m3")
+    stack(sign * VDD_STRAP, ROW_Y + 13.3, "m1", "m3")
+
+    # core ties
+    rect("m1", sign * (-row_x0 - 0.7), vss_tie + 0.08, sign * (VSS_STRAP + 0.6), vss_tie + 0.92)
+    stack(sign * VSS_STRAP, vss_tie + 0.5, "m1", "m3")
+
+for net, x, y0 in (("vip", pair_left + 1.0, PAIR_Y + VIP_BAND[0]),
+                   ("vin", pair_right - 1.0, PAIR_Y + VIN_BAND[0])):
+    via_grid("m2", x - 0.3, y0, x + 0.3, y0 + 0.46)
+    via_grid("m3", x - 0.3, y0, x + 0.3, y0 + 0.46)
+    rect("m4", x - 0.2, y0, x + 0.2, TOP_PAD_Y + PAD)
+    pad(net, x, TOP_PAD_Y)
+for net, second in (("vop", m5), ("von", m6)):
+    x = (second.x + second.x1) / 2
+    rect("m4", x - 0.4, SOURCE_Y, x + 0.4, TOP_PAD_Y + PAD)
+    pad(net, x, TOP_PAD_Y)
+
+ota_options = db.SaveLayoutOptions()
+ota_options.add_cell(top.cell_index())
+layout.write(OTA_OUTPUT, ota_options)
+bbox = top.dbbox()
+print("%s: %.2f x %.2f um" % (OTA_OUTPUT, bbox.width(), bbox.height()))
