@@ -24,6 +24,7 @@ layout:
 	$(KLAYOUT) layout/switches.py
 	$(KLAYOUT) layout/ota1.py
 	$(KLAYOUT) layout/caparray.py
+	$(KLAYOUT) layout/integ1.py
 
 # test-mode conversion at the typical corner
 sim: rtl

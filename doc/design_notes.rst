@@ -313,3 +313,23 @@ LVS refuses.
    apart in every channel, for 168 fF between them. They now run on the
    opposite sides of each channel, which gives 89 fF, and sin and sip are
    3.6 um apart (101 fF).
+
+6.8 Top-level spacing and the dummy ring
+   In the first drawing of ``integ1`` (``layout/integ1.py``) a via stack of
+   phi1e sat 0.15 um from a top-plate switch's source strip (M1.b), and the
+   first extraction showed the array's dummy ring as a net of its own. The
+   stack moved 0.1 um, and a Metal4 strap ties the ring to the vss rail of
+   each switch row.
+
+6.9 Wiring of the drawn integrator against the estimates
+   The schematic carries 20 fF on each virtual ground and 50 fF on each
+   output. The extraction of the drawn ``integ1`` (Magic, capacitance only)
+   gives 382 and 386 fF on sip and sin and 517 and 515 fF on vop and von,
+   nearly all of it the array's own routing (315 and 413 fF in the array
+   alone), and about 100 fF of each is coupling between the two nets of
+   the pair. The top plates (54 fF against 30 fF) and the bottom plates
+   (85 and 37 fF against 30 and 10 fF) are closer. The larger virtual-ground
+   capacitance lowers the feedback factor of the first integrator by about
+   3 % and the larger output load slows its second pole, so the settling,
+   gain and loop rows must be rerun on the extracted netlist before the
+   drawn block stands in for the schematic.

@@ -1,0 +1,15 @@
+# ----------------------------------------------------------------------------
+# render.py  PNG picture of a drawn cell
+# ----------------------------------------------------------------------------
+# klayout -zz -r layout/render.py -rd gds=build/gds/integ1.gds -rd png=doc/integ1_layout.png
+
+import os
+
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 480)
