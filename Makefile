@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout sim check test signoff ekv crossings core clean
+.PHONY: all rtl layout rules sim check test signoff ekv crossings core clean
 
 all: rtl layout
 
@@ -26,6 +26,10 @@ layout:
 	$(KLAYOUT) layout/caparray.py
 	$(KLAYOUT) layout/integ1.py
 
+# latch-up tie distance and wide-line spacing on the drawn integrator
+rules:
+	$(PYTHON) tools/layout_rules.py build/gds/integ1.gds integ1
+
 # test-mode conversion at the typical corner
 sim: rtl
 	$(SIGNOFF) sim bench/core.toml testmode --corner tt --out build/sim | tee build/sim.log
@@ -41,7 +45,7 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)'
 
-check: rtl layout test signoff
+check: rtl layout rules test signoff
 
 # EKV characterisation table, doc/ekv_tt.csv
 ekv:

@@ -333,3 +333,18 @@ LVS refuses.
    3 % and the larger output load slows its second pole, so the settling,
    gain and loop rows must be rerun on the extracted netlist before the
    drawn block stands in for the schematic.
+
+6.10 Floating substrate ties
+   The tie beside the virtual-ground reset NMOS reached vss only through the
+   substrate. A Metal5 strap now joins it to both tie rows of OTA1's NMOS
+   row inside ``integ1``. A trace of the drawn nets showed that the inner of
+   those two rows has no metal path to vss within ``ota1`` itself, so in
+   ``ota1`` alone it is tied through the substrate only. That is left as it
+   is until ``ota1`` is drawn again for extraction.
+
+6.11 Facing wide lines in the project's rule script
+   The first version of ``tools/layout_rules.py`` checked each layer
+   against its own wide part and found nothing at 0.59 um between two
+   11 um lines. It now takes every close pair on the layer and keeps those
+   that run along a wide line for more than the rule's run, and a test case
+   holds the two facing lines.

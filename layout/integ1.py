@@ -379,8 +379,18 @@ rect("cont", RESET_X + 0.47, -0.08, RESET_X + 0.63, 0.08)
 stack(RESET_X + 0.55, 0.0, "m1", "m4")
 drop("P_out", "extra", RESET_X + 0.55, 0.0)
 
-# Substrate tie of xrsi for LU.b. It reaches vss through the substrate only.
+# Substrate tie of xrsi for LU.b, strapped on Metal5 across ota1's two tie
+# rows. Only the outer row is joined to vss inside ota1, so the strap lands
+# on both to give the inner row a metal path to vss as well.
+TIE_X = RESET_X + 2.0
+OTA_TIE_X = (186.2, 193.7)
+STRAP_Y = 2.5
 pcell("ptap1", RESET_X + 1.5, -0.5, w="1u", l="1u")
+stack(TIE_X, 0.0, "m1", "m5")
+rect("m5", TIE_X - 0.25, 0.0, TIE_X + 0.25, STRAP_Y + 0.25)
+rect("m5", TIE_X - 0.25, STRAP_Y - 0.25, OTA_TIE_X[-1] + 0.25, STRAP_Y + 0.25)
+for x in OTA_TIE_X:
+    stack(x, STRAP_Y, "m1", "m5")
 
 # vop and von: bus ends down to the OTA outputs, crossing once
 for sign, x, end in ((1, 140.0, 107.0), (-1, 141.0, 117.0)):
