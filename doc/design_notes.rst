@@ -348,3 +348,16 @@ LVS refuses.
    11 um lines. It now takes every close pair on the layer and keeps those
    that run along a wide line for more than the rule's run, and a test case
    holds the two facing lines.
+
+6.12 What the extracted integrator still needs
+   The drawn ``integ1`` matches its schematic only when the schematics are
+   read without their estimated wire-load capacitors and with the k = 2
+   switches written as a cell of their own (``swboot_k2``), so both changes
+   must reach ``spice/`` before the drawn cells can stand in the decks. The
+   decks include ``integ1`` and ``ota1`` straight from ``spice/``, so those
+   blocks must become listed cells with their layouts. ``ota1_dc`` reads
+   device quantities by instance name (the pair's VSD - VDSsat and the
+   flicker noise of each device), which a flat extraction renumbers, and
+   ``ota1_loop`` breaks the common-mode loop between ``ota1_core`` and
+   ``ota1_cmfb``, so both benches need a form that works on the extracted
+   netlist. Every row is then rerun, and the count rows by ``make core``.
