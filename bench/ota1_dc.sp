@@ -39,7 +39,7 @@ bin   vin  vx   v = -0.5*v(d)
 * Both clocks are held low, so every CMFB switch is open. The refresh
 * capacitors are replaced by their continuous-time equivalent (a conductance
 * fclk*Cr from each output to vcmo and from ib to cmc), which sets cmc at DC.
-xota  vip  vin  vop  von  ib   vcmo phi1 phi2 0    vdd  0    ota1
+xota  vip  vin  vop  von  ib   vcmo phi1 phi1 phi2 0 vdd 0 ota1
 bcrp  vop  vcmo i = {fclk*cr}*(v(vop) - v(xota.cmc) - v(vcmo) + v(ib))
 bcrq  ib   xota.cmc i = {fclk*cr}*(v(vop) - v(xota.cmc) - v(vcmo) + v(ib))
 bcrn  von  vcmo i = {fclk*cr}*(v(von) - v(xota.cmc) - v(vcmo) + v(ib))

@@ -32,7 +32,7 @@ vpred pred 0    {1e-6*gmid*idp/(6.2832*cc)}
 * each output to vcmo and from ib to cmc), which sets cmc at DC and is
 * negligible beside the sense capacitors above 100 kHz.
 xcore gp   gn   vop  von  ib   cmg  vdd  0    ota1_core
-xcmfb vop  von  ib   vcmo cmc  phi1 phi2 0    vdd  0    ota1_cmfb
+xcmfb vop  von  ib   vcmo cmc  phi1 phi1 phi2 0 vdd 0 ota1_cmfb
 bcrp  vop  vcmo i = {fclk*cr}*(v(vop) - v(cmc) - v(vcmo) + v(ib))
 bcrq  ib   cmc  i = {fclk*cr}*(v(vop) - v(cmc) - v(vcmo) + v(ib))
 bcrn  von  vcmo i = {fclk*cr}*(v(von) - v(cmc) - v(vcmo) + v(ib))

@@ -67,7 +67,7 @@ xton  tpn  phi2e sip  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * The positive half feeds the OTA's minus input, whose feedback capacitor
 * returns from vop, so vop - von rises with vinp - vinn.
-xota  sip  sin  vop  von  ib  vref phi1 phi2 pd vdd vss ota1
+xota  sip  sin  vop  von  ib  vref phi1 phi1e phi2 pd vdd vss ota1
 
 * Reset shorts the outputs and the virtual grounds, which clears the
 * differential charge of Cint1 and leaves the common mode to the CMFB. The

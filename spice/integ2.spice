@@ -55,7 +55,7 @@ xton  tpn  phi2e sip  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * OTA and reset
 * ----------------------------------------------------------------------------
-xota  sip  sin  vop  von  ib  vref phi1 phi2 pd vdd vss ota2
+xota  sip  sin  vop  von  ib  vref phi1 phi1e phi2 pd vdd vss ota2
 
 xrso  vop  von  offr onr  vdd vss swboot k=1
 xrsi  sip  rst  sin  vss  sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, virtual grounds

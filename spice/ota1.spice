@@ -2,9 +2,9 @@
 * ota1.spice  First-stage fully differential Miller OTA
 * ----------------------------------------------------------------------------
 
-.subckt ota1 vip vin vop von ib vcmo phi1 phi2 pd vdd vss
+.subckt ota1 vip vin vop von ib vcmo phi1 phi1e phi2 pd vdd vss
 xcore  vip vin vop von ib cmc vdd vss ota1_core
-xcmfb  vop von ib vcmo cmc phi1 phi2 pd vdd vss ota1_cmfb
+xcmfb  vop von ib vcmo cmc phi1 phi1e phi2 pd vdd vss ota1_cmfb
 .ends ota1
 
 * The two halves meet only at the control node cmc, where the loop bench
@@ -46,7 +46,7 @@ xccn   zn   von  cap_cmim w=47.6u l=47.6u
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
-.subckt ota1_cmfb vop von ib vcmo cmc phi1 phi2 pd vdd vss
+.subckt ota1_cmfb vop von ib vcmo cmc phi1 phi1e phi2 pd vdd vss
 
 * cmc settles to v(ib) + vocm - vcmo, so Cr is refreshed between vcmo and ib
 * in phi2 and shares its charge with the sense capacitors in phi1.
@@ -59,7 +59,12 @@ xcrn   crtn crbn cap_cmim w=5.8u   l=5.8u
 * control node, ib and vcmo sit near 0.6 to 0.75 V at every corner, so
 * their switches share boosted gate phases (VREF + VDD).
 xcs    offs phi1 vdd vss swinv
-xvb1   phi1 vcmo gb1 vdd vss vrefboost
+
+* The control-node switches open on the early phase, ahead of the output
+* switches, so the charge that the output switches release at the end of
+* phi1 stays on Cr, which phi2 refreshes, instead of reaching cmc. With
+* both on phi1 the output common mode sat 22 mV above VCMO at tt.
+xvb1   phi1e vcmo gb1 vdd vss vrefboost
 xvb2   phi2 vcmo gb2 vdd vss vrefboost
 
 xs1p   vop  crtp offs phi1 vdd vss swboot k=1

@@ -5,9 +5,9 @@
 * CMFB capacitors are half of ota1's, to keep switch charge injection small
 * beside them.
 
-.subckt ota2 vip vin vop von ib vcmo phi1 phi2 pd vdd vss
+.subckt ota2 vip vin vop von ib vcmo phi1 phi1e phi2 pd vdd vss
 xcore  vip vin vop von ib cmc vdd vss ota2_core
-xcmfb  vop von ib vcmo cmc phi1 phi2 pd vdd vss ota2_cmfb
+xcmfb  vop von ib vcmo cmc phi1 phi1e phi2 pd vdd vss ota2_cmfb
 .ends ota2
 
 .subckt ota2_core vip vin vop von ib cmc vdd vss
@@ -45,7 +45,7 @@ xccn   zn   von  cap_cmim w=23.8u  l=23.8u
 * ----------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
-.subckt ota2_cmfb vop von ib vcmo cmc phi1 phi2 pd vdd vss
+.subckt ota2_cmfb vop von ib vcmo cmc phi1 phi1e phi2 pd vdd vss
 
 xcsp   vop  cmc  cap_cmim w=5.8u   l=5.8u                    ; Cs, 50 fF
 xcsn   von  cmc  cap_cmim w=5.8u   l=5.8u
@@ -56,7 +56,12 @@ xcrn   crtn crbn cap_cmim w=4.1u   l=4.1u
 * control node, ib and vcmo sit near 0.6 to 0.75 V at every corner, so
 * their switches share boosted gate phases (VREF + VDD).
 xcs    offs phi1 vdd vss swinv
-xvb1   phi1 vcmo gb1 vdd vss vrefboost
+
+* The control-node switches open on the early phase, ahead of the output
+* switches, so the charge that the output switches release at the end of
+* phi1 stays on Cr, which phi2 refreshes, instead of reaching cmc. With
+* both on phi1 the output common mode sat 22 mV above VCMO at tt.
+xvb1   phi1e vcmo gb1 vdd vss vrefboost
 xvb2   phi2 vcmo gb2 vdd vss vrefboost
 
 xs1p   vop  crtp offs phi1 vdd vss swboot k=1

@@ -292,7 +292,7 @@ xbias ibias pd ib1 ib2 vdd vss bias
 
 * OTA in halves
 xcore gp   gn   vop  von  <ib> cmc  vdd  vss  <ota>_core
-xcmfb vop  von  <ib> vcmo cmc  phi1 phi2 vss  vdd  vss  <ota>_cmfb
+xcmfb vop  von  <ib> vcmo cmc  phi1 phi1 phi2 vss  vdd  vss  <ota>_cmfb
 bcrp  vop  vcmo i = {gcr}*(v(vop) - v(cmc) - v(vcmo) + v(<ib>))
 bcrq  <ib> cmc  i = {gcr}*(v(vop) - v(cmc) - v(vcmo) + v(<ib>))
 bcrn  von  vcmo i = {gcr}*(v(von) - v(cmc) - v(vcmo) + v(<ib>))

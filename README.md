@@ -13,7 +13,8 @@ Every analog block is a hand-written SPICE subcircuit on sg13_lv devices,
 cap_cmim capacitors and rppd resistors, with each transistor sized by the EKV
 inversion-coefficient method. The test logic is synthesisable SystemVerilog,
 and a real-number SystemVerilog model of the modulator serves the chip's
-simulations.
+simulations. The first integrator, with OTA1 as a sub-cell and a
+common-centroid capacitor array, is drawn by klayout.db scripts.
 
 ## 1 Block diagram
 
