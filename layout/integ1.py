@@ -403,7 +403,7 @@ for sign, x, end in ((1, 140.0, 107.0), (-1, 141.0, 117.0)):
 # OTA control pads on its right edge
 PAD_RIGHT = OTA_X + 70.8
 for channel, role, x, y in (("P_out", "phi2", 318.5, 39.0), ("N_out", "extra", 318.5, -39.0),
-                            ("N_out", "ref", 319.5, -42.5)):
+                            ("N_out", "ref", 319.5, -42.5), ("N_out", "phi1e", 320.5, -32.9)):
     drop(channel, role, x, y)
     via_grid("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
     rect("m3", PAD_RIGHT, y - 0.2, x + 0.15, y + 0.2)

@@ -463,8 +463,8 @@ top.insert(db.CellInstArray(core.cell_index(), db.Trans()))
 # Pads on Metal3, 1.2 um square, at the cell boundary
 #   top edge      vip  (-34.35, 92.4)   vop (-28.17, 92.4)
 #                 von  ( 28.17, 92.4)   vin ( 34.35, 92.4)
-#   bottom edge   ib   (-46.00, -70.8)  vcmo (-42.50, -70.8)  phi1 (-39.00, -70.8)
-#                 phi2 ( 39.00, -70.8)  pd   ( 48.50, -70.8)
+#   bottom edge   ib    (-46.00, -70.8)  vcmo (-42.50, -70.8)  phi1 (-39.00, -70.8)
+#                 phi1e (-32.90, -70.8)  phi2 ( 39.00, -70.8)  pd   ( 48.50, -70.8)
 #   rails         vdd  Metal3, y 89.10 to 91.30, full width
 #                 vss  Metal3, y -69.80 to -67.40, full width
 HALF_WIDTH   = 54.4
@@ -557,10 +557,16 @@ for origin, mirror, side in ((-14.4, False, "p"), (14.4, True, "n")):
     port(origin, mirror, "phi1", 4.75, 8.4)
 port(-1.9, False, "phi1", 0.7, 5.2)
 port(-1.9, False, "offs", 1.4, 4.8, via2=True)
-for origin, mirror, clock, gate in ((-36.0, False, "phi1", "gb1"), (36.0, True, "phi2", "gb2")):
-    port(origin, mirror, clock, 3.1, 8.4)
+for origin, mirror, gate in ((-36.0, False, "gb1"), (36.0, True, "gb2")):
     port(origin, mirror, "vcmo", 4.6, 4.8, via2=True)
     port(origin, mirror, gate, 7.0, 5.7)
+port(36.0, True, "phi2", 3.1, 8.4)
+
+# xvb1 clock straight down to its pad
+PHI1E_X = -36.0 + 3.1
+via_grid("m3", PHI1E_X - 0.15, ROW_Y + 8.15, PHI1E_X + 0.15, ROW_Y + 8.65)
+rect("m4", PHI1E_X - 0.15, BOTTOM_PAD_Y + PAD / 2, PHI1E_X + 0.15, ROW_Y + 8.4)
+pad("phi1e", PHI1E_X, BOTTOM_PAD_Y)
 
 # ----------------------------------------------------------------------------
 # CMFB capacitors, p half mirrored into the n half

@@ -236,3 +236,21 @@ def test_ready_unsettled_fails():
     times, clock, vref, cm, vx = ready_record(200e-6, 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.ready_time(times, clock, vref, [cm], [vx], 1e-6, VDD)
+
+
+def test_end_offsets_sign_and_order():
+    times, clock, vref, cm, vx = ready_record(1e-6, 1e-6)
+    high = [v + 0.022 for v in cm]
+    low = [v - 0.046 for v in cm]
+    first, second = measure.end_offsets(times, clock, vref, [high, low], VDD)
+    assert first == pytest.approx(0.022, abs=1e-4)
+    assert second == pytest.approx(-0.046, abs=1e-4)
+    second, first = measure.end_offsets(times, clock, vref, [low, high], VDD)
+    assert (first, second) == (pytest.approx(0.022, abs=1e-4), pytest.approx(-0.046, abs=1e-4))
+
+
+def test_end_offsets_no_clock_fails():
+    times = [k * 1e-9 for k in range(100)]
+    flat = [0.0] * 100
+    with pytest.raises(measure.MeasureError):
+        measure.end_offsets(times, flat, [0.6] * 100, [[0.6] * 100], VDD)

@@ -168,6 +168,14 @@ def mean_at(times, values, instants):
     return sum(sample(times, values, t) for t in instants) / len(instants)
 
 
+def end_offsets(times, clock, vref, common_modes, vdd):
+    """Each common mode less vref at the last end of phi2 of the record."""
+    ends = [t - 2e-9 for t in crossings(times, clock, vdd / 2, rising=True)]
+    if not ends:
+        raise MeasureError("no clock edge in the record")
+    return [sample(times, values, ends[-1]) - sample(times, vref, ends[-1]) for values in common_modes]
+
+
 def ready_time(times, clock, vref, common_modes, grounds, t_pd, vdd, band=0.01, tail=10):
     """Time from t_pd until every settled level stays within band.
 

@@ -31,6 +31,9 @@ def main():
         try:
             times, columns = measure.read_wrdata(os.path.join(folder, name, "startup.txt"), 6)
             clock, vref, cm1, cm2, vx1, vx2 = columns
+            offsets = measure.end_offsets(times, clock, vref, [cm1, cm2], vdd)
+            for label, offset in zip(("cm1", "cm2"), offsets):
+                print(f"{label}_offset_mv_{name} = {offset * 1e3:.2f}", flush=True)
             ready = measure.ready_time(times, clock, vref, [cm1, cm2], [vx1, vx2], T_PD, vdd)
         except measure.MeasureError as error:
             raise RunError(f"{name} start: {error}")
