@@ -261,6 +261,39 @@ covers the repairs made after the first cut, with figures from
    trapezoidal method) are recorded here; the count rows are run to their
    end by ``make core`` and stay in ``signoff/pending`` for CI.
 
+5.11 Output common mode of the switched-capacitor CMFB
+   The first clean-clone CI run with the start-up bench repaired (commit
+   85d3013) gave no start-up time at any corner: from either rail both
+   integrators came to the same levels within about 10 us, but the output
+   common modes, read at the end of phi2, stayed 22 and 46 mV (OTA1 and
+   OTA2) above VCMO at tt, 26 and 67 mV at slow and 10 and 14 mV at fast,
+   against the 10 mV that the start-up row allows. Three changes were
+   tried in 14 us runs of the start-up bench at tt and slow (``signoff sim``
+   of scratch copies, 2026-12-25):
+
+   - Cr four times larger (200 and 100 fF): 14 and 33 mV at tt, 18 and
+     55 mV at slow.
+   - The control-node switches of the CMFB (xs2p, xs2n) on the early phase
+     phi1e, so that they open before the output switches and the charge
+     that the output switches release stays on Cr, which phi2 refreshes:
+     2.2 and 10.6 mV at tt, 6.1 and 33.9 mV at slow. This is now in the
+     design, with a phi1e port on both OTAs.
+   - With that, OTA2's Cs and Cr doubled: OTA2 at 6.1 mV at tt and 30.1 mV
+     at slow; or OTA2's control-node switches narrowed to 0.3 um: 14.4 and
+     36.8 mV. Neither is in the design.
+
+   What is left in OTA2 is mostly static. The operating point of
+   ``ota2_loop``, whose CMFB is the continuous-time equivalent, puts OTA2's
+   output common mode 25 mV above VCMO at slow and 23 mV below it at fast
+   (OTA1 within 2.4 and -10.1 mV) in the same CI run. In OTA2 the loads are
+   single 3.2 um fingers against a 0.8 um load diode, and the fixed and
+   CMFB feeds of that diode use 0.85 and 0.9 um fingers against the
+   reference diode's 1.2 um, so the mirror ratios move with the corner.
+   OTA1 mirrors equal fingers. Redrawing OTA2's load bias from equal
+   fingers is the fix, and it is not done yet, so the start-up row stays
+   in ``signoff/pending``. The count figures of ``make core`` come from
+   the circuit before the phi1e change (commits c226d8f and 46e1ebf).
+
 6. Layout
 =========
 
