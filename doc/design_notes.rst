@@ -291,7 +291,10 @@ covers the repairs made after the first cut, with figures from
    reference diode's 1.2 um, so the mirror ratios move with the corner.
    OTA1 mirrors equal fingers. Redrawing OTA2's load bias from equal
    fingers is the fix, and it is not done yet, so the start-up row stays
-   in ``signoff/pending``. The count figures of ``make core`` come from
+   in ``signoff/pending``. In the clean-clone CI run of commit 4032be2, with
+   the phi1e change, the start-up bench's full 33 us runs end with OTA1 at
+   2.1, 5.9 and -5.5 mV and OTA2 at 10.6, 34.0 and -15.2 mV from VCMO at
+   tt, slow and fast. The count figures of ``make core`` come from
    the circuit before the phi1e change (commits c226d8f and 46e1ebf).
 
 6. Layout
