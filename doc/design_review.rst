@@ -180,7 +180,9 @@ design notes (section 5) give the figures of each repair.
      - Each rail start is its own run with its own sources, the supply is
        up within 1 ns with PD high, and the output levels at PD fall are
        printed.
-     - ``startup`` (``cm1_at_pd_high`` and the rest, ``t_ready_us``).
+     - ``startup`` (``cm1_at_pd_high`` and the rest, ``t_ready_us``). The
+       repaired bench found the output common modes off VCMO at the end of
+       the record, so the row stays pending (design notes 5.11).
    * - C5
      - The CMFB control node floated in power-down, so 66 uA flowed with
        PD high.
