@@ -295,7 +295,9 @@ covers the repairs made after the first cut, with figures from
    the phi1e change, the start-up bench's full 33 us runs end with OTA1 at
    2.1, 5.9 and -5.5 mV and OTA2 at 10.6, 34.0 and -15.2 mV from VCMO at
    tt, slow and fast. The count figures of ``make core`` come from
-   the circuit before the phi1e change (commits c226d8f and 46e1ebf).
+   the circuit before the phi1e change (commits c226d8f and 46e1ebf). With
+   the change (commit 4032be2), ``make core`` gave 160 and TEST_PASS 1 in
+   test mode at tt and slow.
 
 6. Layout
 =========
