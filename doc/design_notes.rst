@@ -285,13 +285,14 @@ covers the repairs made after the first cut, with figures from
    What is left in OTA2 is mostly static. The operating point of
    ``ota2_loop``, whose CMFB is the continuous-time equivalent, puts OTA2's
    output common mode 25 mV above VCMO at slow and 23 mV below it at fast
-   (OTA1 within 2.4 and -10.1 mV) in the same CI run. In OTA2 the loads are
-   single 3.2 um fingers against a 0.8 um load diode, and the fixed and
-   CMFB feeds of that diode use 0.85 and 0.9 um fingers against the
-   reference diode's 1.2 um, so the mirror ratios move with the corner.
-   OTA1 mirrors equal fingers. Redrawing OTA2's load bias from equal
-   fingers is the fix, and it is not done yet, so the start-up row stays
-   in ``signoff/pending``. In the clean-clone CI run of commit 4032be2, with
+   (OTA1 within 2.4 and -10.1 mV) in the same CI run. The likely cause,
+   not yet shown by a run, is OTA2's load bias: its loads are single 3.2 um
+   fingers against a 0.8 um load diode (OTA1's loads repeat the diode's
+   3.2 um finger), and the fixed and CMFB feeds of that diode use 0.85 and
+   0.9 um fingers against the reference diode's 1.2 um, so narrow-width
+   effects can move the mirror ratios with the corner. Redrawing that bias
+   from equal fingers is the next step, and until it is done the start-up
+   row stays in ``signoff/pending``. In the clean-clone CI run of commit 4032be2, with
    the phi1e change, the start-up bench's full 33 us runs end with OTA1 at
    2.1, 5.9 and -5.5 mV and OTA2 at 10.6, 34.0 and -15.2 mV from VCMO at
    tt, slow and fast. The count figures of ``make core`` come from

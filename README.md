@@ -71,7 +71,7 @@ and 224, exactly 128(1 + x), and the model counted 159 against the
 transistors' 160 at every corner. In the start-up runs both rail starts
 reach the same levels within about 10 us, but OTA2's output common mode
 stays more than 10 mV from VCMO, so the bench gives no ready time (design
-notes 5.11 has the cause). All four planted faults were caught in the same
+notes 5.11 has the runs and the likely cause). All four planted faults were caught in the same
 CI run.
 
 ## 3 Layout
