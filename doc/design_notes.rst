@@ -298,7 +298,8 @@ covers the repairs made after the first cut, with figures from
    tt, slow and fast. The count figures of ``make core`` come from
    the circuit before the phi1e change (commits c226d8f and 46e1ebf). With
    the change (commit 4032be2), ``make core`` gave 160 and TEST_PASS 1 in
-   test mode at tt and slow.
+   test mode and for +0.25 FS at tt, slow and fast, and a model difference
+   of 1 at tt and slow.
 
 6. Layout
 =========

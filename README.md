@@ -35,8 +35,10 @@ come from the clean-clone CI run of commit 4032be2 (`.ci/run`, 2026-12-25).
 The whole-core count runs do not fit in CI (section 4), so their figures
 come from `make core` runs of 2026-12-25 on commits c226d8f and 46e1ebf,
 whose circuit differs from the present one only in the CMFB phase of design
-notes 5.11. On the present circuit (commit 4032be2) the test-mode run was
-repeated at tt and slow and again counted 160 with TEST_PASS high. Every transistor
+notes 5.11. On the present circuit (commit 4032be2) the test-mode and
+convert runs were repeated at tt, slow and fast and the agreement run at tt
+and slow, with the same figures (160 with TEST_PASS high, and a difference
+of 1); the transfer run and the agreement run at fast were not repeated. Every transistor
 figure comes from the schematic with estimated wire loads, because the
 drawn integrator is not simulated yet. SNDR comes from the real-number model
 with block parameters simulated at the same corner, and its noise is an
