@@ -269,7 +269,7 @@ covers the repairs made after the first cut, with figures from
    OTA2) above VCMO at tt, 26 and 67 mV at slow and 10 and 14 mV at fast,
    against the 10 mV that the start-up row allows. Three changes were
    tried in 14 us runs of the start-up bench at tt and slow (``signoff sim``
-   of scratch copies, 2026-12-25):
+   of scratch copies of commit 85d3013, schematic, 2026-12-25):
 
    - Cr four times larger (200 and 100 fF): 14 and 33 mV at tt, 18 and
      55 mV at slow.
@@ -363,8 +363,8 @@ LVS refuses.
 
 6.9 Wiring of the drawn integrator against the estimates
    The schematic carries 20 fF on each virtual ground and 50 fF on each
-   output. The extraction of the drawn ``integ1`` (Magic, capacitance only)
-   gives 382 and 386 fF on sip and sin and 517 and 515 fF on vop and von,
+   output. The extraction of the drawn ``integ1`` (Magic, capacitance only,
+   ``signoff extract`` on a scratch configuration at commit c8cd193) gives 382 and 386 fF on sip and sin and 517 and 515 fF on vop and von,
    nearly all of it the array's own routing (315 and 413 fF in the array
    alone), and about 100 fF of each is coupling between the two nets of
    the pair. The top plates (54 fF against 30 fF) and the bottom plates
