@@ -5,7 +5,7 @@ ota2_loop  OTA2 differential and common-mode loops in the phi2 configuration
 .include spice/ota2.spice
 
 .param vx   = 0.25
-.param cr   = 25f
+.param cr   = 50f
 .param gmid = 22.84
 .param idp  = 5u
 .param cc   = 0.851p

@@ -301,6 +301,33 @@ covers the repairs made after the first cut, with figures from
    test mode and for +0.25 FS at tt, slow and fast, and a model difference
    of 1 at tt and slow.
 
+5.12 OTA2's load-bias mirrors and CMFB charge
+   The operating point of ``ota2_loop`` with device currents printed
+   (``signoff sim`` of a scratch copy of commit 3f82798, schematic,
+   2026-12-26) showed the cause named in 5.11. OTA2's 3.2 um loads carried
+   4.4, 5.1 and 4.0 times the current of their 0.8 um diode at tt, slow and
+   fast against the drawn 4, so the CMFB had to move cmc 25 mV above ib at
+   slow and 15 mV below it at fast to hold the load current. The loads and
+   their diode now repeat one 0.8 um finger (ten and three fingers), the
+   diode's feeds repeat the reference diode's 1.2 um finger (two fixed and
+   one under cmc, the same third under CMFB control as before), and the
+   second-stage NMOS are widened from 2.5 to 6 um so that the first-stage
+   outputs sit nearer the diode's voltage. The static offset of
+   ``ota2_loop`` fell to 2.8, 6.2 and -3.9 mV.
+
+   A first version gave the CMFB half of the diode current, which raised
+   the common-mode loop gain and dropped OTA2's common-mode phase margin to
+   40.5 degrees at fast. The start-up bench still found OTA2's common mode
+   12.1 mV (tt) and 12.8 mV (slow) above VCMO, about 7 to 9 mV more than
+   the static offset, because the control-node switches release their
+   channel charge onto cmc when phi1e falls. OTA2's Cs and Cr were doubled
+   to OTA1's values (slow 9.4 mV, fast 1.0 mV, tt 7.6 mV), and a dummy
+   switch of half their joint width on phi2's boosted gate now takes that
+   charge back for the integrating phase. The start-up bench then gave
+   OTA2 at 1.8, 4.3 and -5.8 mV and OTA1 at 2.1, 5.9 and -5.5 mV, ready
+   after 13.9, 13.9 and 13.4 us at tt, slow and fast (``signoff sim`` of
+   the same scratch copy), so the row leaves ``signoff/pending``.
+
 6. Layout
 =========
 
