@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout rules sim check test signoff ekv crossings core clean
+.PHONY: all rtl schem layout rules sim check test signoff ekv crossings core clean
 
 all: rtl layout
 
@@ -17,10 +17,16 @@ build/rtl/dsm_test: rtl/dsm_test.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# LVS schematics of the drawn cells, without the estimated wire loads (cw*)
+DRAWN := integ1 ota1 swboot swboot_k2 swnand swinv nor2x1 vrefboost
+schem:
+	mkdir -p build/schem
+	for cell in $(DRAWN); do sed '/^cw/d' spice/$$cell.spice > build/schem/$$cell.spice; done
+
 # drawn cells, written to build/gds
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-layout:
+layout: schem
 	$(KLAYOUT) layout/switches.py
 	$(KLAYOUT) layout/ota1.py
 	$(KLAYOUT) layout/caparray.py
@@ -40,10 +46,20 @@ sim: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# full sign-off run
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)'
+# full sign-off run. The drawn cells' own configurations run beside the
+# main one, so that their extracted transients fill the cores that the
+# main run leaves idle behind its longest bench.
+SIGNOFF_LOGS := build/signoff.log build/signoff-integ1.log build/signoff-ota1.log
+signoff: rtl layout
+	mkdir -p build
+	$(SIGNOFF) run signoff/integ1.toml -j 3 > build/signoff-integ1.log 2>&1 & \
+	$(SIGNOFF) run signoff/ota1.toml -j 1 > build/signoff-ota1.log 2>&1 & \
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log; wait
+	@cat build/signoff-ota1.log build/signoff-integ1.log
+	@for log in $(SIGNOFF_LOGS); do \
+	  echo "$$log: $$(tail -n 1 $$log)"; \
+	  tail -n 1 $$log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 check: rtl layout rules test signoff
 

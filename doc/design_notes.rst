@@ -428,3 +428,85 @@ LVS refuses.
    ``ota1_loop`` breaks the common-mode loop between ``ota1_core`` and
    ``ota1_cmfb``, so both benches need a form that works on the extracted
    netlist. Every row is then rerun, and the count rows by ``make core``.
+
+6.13 Extracted OTA1 and first integrator
+   ``ota1`` and ``integ1`` are simulated as drawn, each in a configuration
+   of kind analog with one row at the three corners of
+   ``signoff/dsm.limits.toml``: ``signoff/ota1.toml`` (``ota1_gain``) and
+   ``signoff/integ1.toml`` (``settling``). Each lists its top cell alone
+   and compares it with the schematics that ``make schem`` copies into
+   ``build/schem/`` without their estimated wire loads. The k = 2 switch is
+   a cell of its own (``spice/swboot_k2.spice``), as it is drawn, and
+   ``signoff/dsm.toml`` lists it with the other switch cells. Its boot
+   capacitor was first written with the drawn side of 11.6 um, and
+   ``settling`` on the schematic moved from 91.6 to 91.3 ns at tt. It now
+   keeps swboot's expression (8.2 um times the square root of 2), and
+   ``signoff sim signoff/dsm.toml settling`` gives 91.6, 131.7 and 89.2 ns
+   at tt, slow and fast, as in the last CI run. LVS takes the drawn
+   11.6 um within its 1 % tolerance.
+
+   ``bench/ota1_dc.sp`` reads the pair's VSD - VDSsat and the flicker noise
+   by device name, which the flat extraction renumbers, and
+   ``bench/settling.sp`` takes the switch cells, clock generator, bias and
+   references from the cell list of ``signoff/dsm.toml``. The rows
+   therefore run on two new decks with the same stimulus and definitions.
+   ``bench/ota1_gain.sp`` prints only ``gain_db`` and ``op_ok``.
+   ``bench/integ1_settling.sp`` includes every block but integ1 from
+   ``spice/`` and keeps the post-processing of ``settling``, which fails a
+   step that ends more than 1 % from +0.2 V. signoff drops the deck's own
+   integ1 and simulates the extracted one. The run's deck
+   (``build/signoff/integ1/spec/integ1_settling/tt/run.sp``) holds no
+   ``.subckt integ1``, and the ``cells.spice`` beside it holds Magic's flat
+   integ1 with 1,546 capacitors.
+
+   In ``signoff run signoff/ota1.toml`` and ``signoff run
+   signoff/integ1.toml`` (clone of commit 3f82798 plus these changes,
+   2026-12-26) both cells passed DRC with no violation and matched in LVS
+   (82 devices and 12 ports in ota1, 277 devices and 21 ports in integ1),
+   with 686 fF and 3,613 fF of extracted wiring. Both ended SIGNOFF PASS.
+   The table below sets their figures beside the schematic figures of the
+   last CI run.
+
+   ============  ======  =========  =========  ==========
+   Row           Corner  Schematic  Extracted  Limit
+   ============  ======  =========  =========  ==========
+   ota1_gain     tt      61.97 dB   61.97 dB   min 55 dB
+   ota1_gain     slow    63.06 dB   63.06 dB   min 55 dB
+   ota1_gain     fast    60.14 dB   60.14 dB   min 55 dB
+   settling      tt      91.6 ns    112.2 ns   max 160 ns
+   settling      slow    131.7 ns   128.5 ns   max 160 ns
+   settling      fast    89.2 ns    116.3 ns   max 160 ns
+   ============  ======  =========  =========  ==========
+
+   The gain does not move, because the extraction adds only capacitance.
+   In the settling phase the output first moves the wrong way, by 0.32 V
+   in the first 4 ns at tt (0.48 V on the schematic), then rises and
+   overshoots the final value by 72 mV (62 mV) before it rings down. The
+   extracted output enters 10 %, 1 % and 0.1 % of the step at 70, 92 and
+   112 ns at tt against 60, 72 and 92 ns on the schematic, and at 56, 88
+   and 116 ns at fast against 47, 59 and 89 ns, so most of the added time
+   is in the ringing tail. A lower phase margin from the larger load on
+   each output (515 fF against the 50 fF estimate) would give that, but
+   ``ota1_loop`` has not been run on the extracted netlist. At slow the
+   output is later to enter 10 % (94 against 84 ns) but rings down sooner.
+   The step ends within 0.4 % of +0.2 V at every corner. The whole run of
+   ``integ1`` took 25 minutes on three cores, nearly all of it in the three
+   settling transients, and that of ``ota1`` took 9 s.
+
+   Section 6.10 left the inner tie row of OTA1's NMOS row without a metal
+   path to vss inside ``ota1``. Magic joins every substrate tie into the one
+   substrate node, which is vss, so the standalone extraction holds no
+   extra net and LVS matched without a change to ``layout/ota1.py``. No
+   signoff run failed. The phase-margin rows (``ota1_loop``) and the count
+   rows are still judged on the schematic with the estimated wire loads.
+
+   ``signoff/dsm.toml`` does not give the drawn cells their layout keys
+   yet, so its benches still simulate the schematics with the estimated
+   wire loads. ``ota1_dc``, ``ota1_loop`` and the model bench read OTA1's
+   devices by instance name, and none of the whole-core benches has been
+   run with the extracted ``integ1``; the extracted settling transient took
+   about 45 % longer than the schematic one, and the power run already
+   takes 44 of its 60 minutes. CI runs ``signoff/integ1.toml`` and
+   ``signoff/ota1.toml`` beside ``signoff/dsm.toml`` (``make signoff``),
+   and the whole-core count benches, which cannot finish in CI, now stop
+   at 5 minutes instead of 15 to leave the cores for them.

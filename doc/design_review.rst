@@ -182,7 +182,8 @@ design notes (section 5) give the figures of each repair.
        printed.
      - ``startup`` (``cm1_at_pd_high`` and the rest, ``t_ready_us``). The
        repaired bench found the output common modes off VCMO at the end of
-       the record, so the row stays pending (design notes 5.11).
+       the record (design notes 5.11) until OTA2's load bias and CMFB
+       charge were mended (design notes 5.12).
    * - C5
      - The CMFB control node floated in power-down, so 66 uA flowed with
        PD high.
@@ -227,7 +228,7 @@ design notes (section 5) give the figures of each repair.
        truncation test, options that ngspice overrides and the trapezoidal
        method were tried (design notes 5.9 and 5.10) and none gives the
        factor of four that thirteen count runs need. Those benches stop at
-       15 minutes in CI and are listed in ``signoff/pending``, and
+       5 minutes in CI and are listed in ``signoff/pending``, and
        ``make core`` runs them to the end.
      - The CI wall time and the longest run, and the ``make core``
        figures, in the README.

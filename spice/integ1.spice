@@ -22,13 +22,13 @@ xcr   offr  onr  phi1 rst  vdd vss swnand                       ; reset, phi1 on
 * Positive half
 * ----------------------------------------------------------------------------
 * input sampling, normal and test
-xsnp5 vinp bp5 offn onn vdd vss swboot k=2                        ; 5 units, 0.25 kOhm
-xsnp1 vinp bp1 offn onn vdd vss swboot k=1                        ; fixed unit
-xstp5 vref bp5 offt ont vdd vss swboot k=2                        ; test input is VREF
-xstp1 vref bp1 offt ont vdd vss swboot k=1
+xsnp5 vinp bp5 offn onn vdd vss swboot_k2                         ; 5 units, 0.25 kOhm
+xsnp1 vinp bp1 offn onn vdd vss swboot                            ; fixed unit
+xstp5 vref bp5 offt ont vdd vss swboot_k2                         ; test input is VREF
+xstp1 vref bp1 offt ont vdd vss swboot
 
 * DAC, VREF when bit
-xdrp  vref bp5 offdp ondp vdd vss swboot k=2
+xdrp  vref bp5 offdp ondp vdd vss swboot_k2
 xgzp  gzp  phi2b bit vdd vss nor2x1
 xdzp  bp5  gzp  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
 xdvp  bp1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
@@ -45,12 +45,12 @@ xtop  tpp  phi2e sin  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=
 * ----------------------------------------------------------------------------
 * Negative half
 * ----------------------------------------------------------------------------
-xsnn5 vinn bn5 offn onn vdd vss swboot k=2
-xsnn1 vinn bn1 offn onn vdd vss swboot k=1
-xstn5 vtn  bn5 offt ont vdd vss swboot k=2
-xstn1 vtn  bn1 offt ont vdd vss swboot k=1
+xsnn5 vinn bn5 offn onn vdd vss swboot_k2
+xsnn1 vinn bn1 offn onn vdd vss swboot
+xstn5 vtn  bn5 offt ont vdd vss swboot_k2
+xstn1 vtn  bn1 offt ont vdd vss swboot
 
-xdrn  vref bn5 offdn ondn vdd vss swboot k=2
+xdrn  vref bn5 offdn ondn vdd vss swboot_k2
 xgzn  gzn  phi2b bitb vdd vss nor2x1
 xdzn  bn5  gzn  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
 xdvn  bn1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
@@ -74,7 +74,7 @@ xota  sip  sin  vop  von  ib  vref phi1 phi1e phi2 pd vdd vss ota1
 * output switch closes in phi1 only, so its boot capacitor is recharged in
 * every phi2. Held on through the whole hold, its gate leaked down to VDD
 * and the switch opened at slow.
-xrso  vop  von  offr onr vdd vss swboot k=1
+xrso  vop  von  offr onr vdd vss swboot
 xrsi  sip  rst  sin  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, virtual grounds
 
 * estimated wire loads
