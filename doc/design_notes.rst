@@ -504,9 +504,9 @@ LVS refuses.
    yet, so its benches still simulate the schematics with the estimated
    wire loads. ``ota1_dc``, ``ota1_loop`` and the model bench read OTA1's
    devices by instance name, and none of the whole-core benches has been
-   run with the extracted ``integ1``; the extracted settling transient took
-   about 45 % longer than the schematic one, and the power run already
-   takes 44 of its 60 minutes. CI runs ``signoff/integ1.toml`` and
+   run with the extracted ``integ1``. The extracted settling run took 25
+   minutes on three cores, where the schematic one took at most 16 minutes
+   in CI, and the power run already takes 44 of its 60 minutes. CI runs ``signoff/integ1.toml`` and
    ``signoff/ota1.toml`` beside ``signoff/dsm.toml`` (``make signoff``),
    and the whole-core count benches, which cannot finish in CI, now stop
    at 5 minutes instead of 15 to leave the cores for them.
