@@ -489,7 +489,9 @@ LVS refuses.
    each output (515 fF against the 50 fF estimate) would give that, but
    ``ota1_loop`` has not been run on the extracted netlist. At slow the
    output is later to enter 10 % (94 against 84 ns) but rings down sooner.
-   The step ends within 0.4 % of +0.2 V at every corner. The whole run of
+   The step ends within 0.4 % of +0.2 V at every corner. The clean-clone
+   CI run of commit 9e79b15, with OTA2's changes of 5.12, gave 111.9, 129.9
+   and 117.0 ns extracted and the same gains. The whole run of
    ``integ1`` took 25 minutes on three cores, nearly all of it in the three
    settling transients, and that of ``ota1`` took 9 s.
 
@@ -506,7 +508,11 @@ LVS refuses.
    devices by instance name, and none of the whole-core benches has been
    run with the extracted ``integ1``. The extracted settling run took 25
    minutes on three cores, where the schematic one took at most 16 minutes
-   in CI, and the power run already takes 44 of its 60 minutes. CI runs ``signoff/integ1.toml`` and
+   in CI, and the power run already takes 44 of its 60 minutes. A trial of
+   the power bench at tt with the extracted ``integ1`` in its cell list
+   (``signoff sim`` of a scratch copy of commit 9e79b15, 2026-12-26, beside
+   two CI runs that kept the load near 14 on 8 cores) reached 61 of its
+   72 us when its 60 minutes ran out, so it gave no figure. CI runs ``signoff/integ1.toml`` and
    ``signoff/ota1.toml`` beside ``signoff/dsm.toml`` (``make signoff``),
    and the whole-core count benches, which cannot finish in CI, now stop
    at 5 minutes instead of 15 to leave the cores for them.

@@ -31,50 +31,54 @@ common-centroid capacitor array, is drawn by klayout.db scripts.
 ## 2 Results
 
 The table below gives every row of the specification. Figures marked CI
-come from the clean-clone CI run of commit 4032be2 (`.ci/run`, 2026-12-25).
+come from the clean-clone CI run of commit 9e79b15 (`.ci/run`, 2026-12-26).
 The whole-core count runs do not fit in CI (section 4), so their figures
 come from `make core` runs of 2026-12-25 on commits c226d8f and 46e1ebf,
-whose circuit differs from the present one only in the CMFB phase of design
-notes 5.11. On the present circuit (commit 4032be2) the test-mode and
-convert runs were repeated at tt, slow and fast and the agreement run at tt
-and slow, with the same figures (160 with TEST_PASS high, and a difference
-of 1); the transfer run and the agreement run at fast were not repeated. Every transistor
-figure comes from the schematic with estimated wire loads, because the
-drawn integrator is not simulated yet. SNDR comes from the real-number model
+whose circuit differs from the present one in the CMFB phase of design
+notes 5.11 and in OTA2's load bias and CMFB of design notes 5.12. On commit
+4032be2, with the first of those changes, the test-mode and convert runs
+were repeated at tt, slow and fast and the agreement run at tt and slow,
+with the same figures (160 with TEST_PASS high, and a difference of 1); the
+transfer run and the agreement run at fast were not repeated, and no count
+run has been made since the OTA2 change. Transistor figures come from the
+schematic with estimated wire loads, except the two rows marked extracted,
+which `signoff/ota1.toml` and `signoff/integ1.toml` judge on the drawn
+cells in the same CI run. SNDR comes from the real-number model
 with block parameters simulated at the same corner, and its noise is an
 estimate from .noise and kT/C. Rows that are not met in CI stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 4 kHz (dB) | >= 80 | 87.08 | 88.45 | 86.21 | model | CI | met (stretch 86 met) |
+| SNDR, -6 dBFS, 4 kHz (dB) | >= 80 | 87.03 | 88.59 | 86.13 | model | CI | met (stretch 86 met) |
 | Test count (counts) | 154 to 166 | 160 | 160 | 160 | schematic | make core | pending, not measured in CI |
 | TEST_PASS | 1 | 1 | 1 | 1 | schematic | make core | pending, not measured in CI |
 | Convert, +0.25 FS (counts) | 154 to 166 | 160 | 160 | 160 | schematic | make core | pending, not measured in CI |
 | Transfer, largest error (counts) | <= 6 | 0 | | | schematic | make core | pending, not measured in CI |
 | OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.14 | schematic | CI | met |
+| OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.14 | extracted ota1 | CI | met |
 | OTA1 gain, 60 mismatch samples (dB) | >= 50 | | 60.95 (worst) | | schematic | CI | met |
 | OTA1 offset sigma, 30 samples (mV) | <= 3 | 0.385 | | | schematic | CI | met |
-| Settling to 0.1 % (ns) | <= 160 | 91.6 | 131.7 | 89.2 | schematic | CI | met |
-| Power (uW) | <= 600 | 310.9 | | | schematic | CI | met |
+| Settling to 0.1 % (ns) | <= 160 | 91.5 | 131.1 | 89.2 | schematic | CI | met |
+| Settling to 0.1 % (ns) | <= 160 | 111.9 | 129.9 | 117.0 | extracted integ1 | CI | met |
+| Power (uW) | <= 600 | 311.4 | | | schematic | CI | met |
 | OTA1 phase margin (deg) | >= 60 | 74.6 | 85.2 | 66.2 | schematic | CI | met |
 | OTA1 CM phase margin (deg) | >= 45 | 64.0 | 69.4 | 58.3 | schematic | CI | met |
-| OTA2 phase margin (deg) | >= 60 | 83.3 | 91.0 | 77.6 | schematic | CI | met |
-| OTA2 CM phase margin (deg) | >= 45 | 61.6 | 69.4 | 54.5 | schematic | CI | met |
-| Start-up (us) | <= 24 | none | none | none | schematic | CI | pending, OTA2's common mode 10.6, 34.0 and -15.2 mV from VCMO |
+| OTA2 phase margin (deg) | >= 60 | 90.0 | 98.5 | 84.0 | schematic | CI | met |
+| OTA2 CM phase margin (deg) | >= 45 | 60.0 | 66.2 | 53.8 | schematic | CI | met |
+| Start-up (us) | <= 24 | 13.9 | 13.9 | 13.4 | schematic | CI | met |
 | Model against transistors (counts) | <= 3 | 1 | 1 | 1 | model and schematic | make core | pending, not measured in CI |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | Icarus | CI | met |
 | Flow: violations, setup and hold slack (ns) | 0, >= 0 | 0; slow 193.04 and 0.423; fast 193.56 and 0.150 | | | OpenROAD | CI | met |
 | Model OTA1 gain (dB), own row | >= 55 | 61.98 | 63.12 | 60.13 | schematic | CI | met |
-| Power-down current (uA), own row | <= 1 | 0.060 | 0.040 | 0.538 | schematic | CI | met |
+| Power-down current (uA), own row | <= 1 | 0.062 | 0.042 | 0.539 | schematic | CI | met |
 
 The transfer levels of -0.75, -0.5, +0.5 and +0.75 FS counted 32, 64, 192
 and 224, exactly 128(1 + x), and the model counted 159 against the
 transistors' 160 at every corner. In the start-up runs both rail starts
-reach the same levels within about 10 us, but OTA2's output common mode
-stays more than 10 mV from VCMO, so the bench gives no ready time (design
-notes 5.11 has the runs and the likely cause). All four planted faults were caught in the same
-CI run.
+are ready after 13.4 to 13.9 us, with both output common modes within
+5.9 mV of VCMO (design notes 5.12). All four planted faults were caught in
+the same CI run.
 
 ## 3 Layout
 
@@ -89,17 +93,21 @@ integrator around them). `make layout` writes the GDS to `build/gds`, which
 is never committed, and `doc/integ1_layout.png` shows the result
 (506 x 287 um).
 
-Each cell gave zero errors in the kit's KLayout DRC deck and matched its
-schematic in signoff's LVS, run on 2026-12-25 with
-`signoff run --only drc,lvs` on a scratch configuration that lists the
-drawn cells. LVS compares against the schematics without their estimated
-wire-load capacitors, which it refuses, and with the k = 2 switches written
-as `swboot_k2`. The project's own rule script (`make rules`,
-`tools/layout_rules.py`) measures LU.b and the wide-line spacing rules on
-the drawn integrator in CI and finds no violation. The drawn cells are not
-yet simulated, since the decks still take the schematics (design notes
-6.12 lists what that needs), so every transistor figure above comes from
-the schematic.
+`signoff/ota1.toml` and `signoff/integ1.toml` sign off the drawn `ota1`
+and `integ1` on their own, each with one row at tt, slow and fast: OTA1's
+gain at ±0.3 V on `bench/ota1_gain.sp` and the first integrator's settling
+on `bench/integ1_settling.sp`, both simulated on Magic's extraction. In the
+CI run of commit 9e79b15 both ended SIGNOFF PASS with zero DRC errors and
+LVS matched (82 devices in ota1, 277 in integ1, against the schematics that
+`make schem` copies without their estimated wire-load capacitors, which LVS
+refuses). The extraction puts about 385 fF on each virtual ground and
+515 fF on each output, against 20 and 50 fF estimated, and the settling
+rises by up to 28 ns at tt and fast (design notes 6.13). The main
+configuration `signoff/dsm.toml` still simulates the schematics, so the
+core benches do not yet see the drawn wiring (`signoff/pending`). The
+project's own rule script (`make rules`, `tools/layout_rules.py`) measures
+LU.b and the wide-line spacing rules on the drawn integrator in CI and
+finds no violation.
 
 ## 4 Use
 
@@ -108,11 +116,12 @@ Yosys, the OpenROAD flow scripts and the IHP SG13G2 kit under `$PDK_ROOT`):
 
 ```
 make sim      # test-mode conversion at the typical corner, prints TEST_COUNT and TEST_PASS
-make check    # builds the logic and the layout, runs the rule script and the tests, then signoff run signoff/dsm.toml whole
+make check    # builds the logic and the layout, runs the rule script and the tests, then signoff on every configuration
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine,
-and `make check` runs it on `signoff/dsm.toml`. Its last line is the verdict,
+and `make check` runs it on `signoff/dsm.toml`, `signoff/integ1.toml` and
+`signoff/ota1.toml` side by side. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`, which CI prints. `pytest` and `numpy` come from
 PyPI and `.ci/run` installs them.
@@ -128,13 +137,16 @@ takes 75 to 110 minutes of one core. The other targets are listed below.
 | `make rules` | the project's LU.b and wide-line spacing script on the drawn integrator |
 | `make ekv` | the EKV characterisation table `doc/ekv_tt.csv` |
 
-The clean-clone run of `.ci/run` on commit 4032be2 (CI=true, empty HOME,
-8 cores) took 2,901 s and ended SIGNOFF OPEN. It is over the 30 minutes
-that CI aims at because of three benches: `power` at tt, whose transient
-runs the 64-clock hold and 64 more cycles of the whole core (44 minutes,
-the longest single run), the start-up bench's two 33 us runs a corner
-(22 to 23 minutes) and the settling bench at slow (16 minutes). The count
-benches stop at their 15-minute limit.
+The clean-clone run of `.ci/run` on commit 9e79b15 (CI=true, empty HOME,
+8 cores) took 2,765 s and ended SIGNOFF OPEN for `dsm` and SIGNOFF PASS for
+`integ1` and `ota1`. It is over the 30 minutes that CI aims at because of
+three benches: `power` at tt, whose transient runs the 64-clock hold and 64
+more cycles of the whole core (42 minutes, the longest single run), the
+extracted settling runs of `integ1` (36 minutes each, three side by side),
+and the start-up bench's two 33 us runs a corner (about 29 minutes). The
+count benches stop at their 5-minute limit. A scratch trial was running
+beside this CI run for its first 20 minutes, so the times are those of a
+loaded machine.
 
 ## 5 Files
 
