@@ -39,8 +39,10 @@ notes 5.11 and in OTA2's load bias and CMFB of design notes 5.12. On commit
 4032be2, with the first of those changes, the test-mode and convert runs
 were repeated at tt, slow and fast and the agreement run at tt and slow,
 with the same figures (160 with TEST_PASS high, and a difference of 1); the
-transfer run and the agreement run at fast were not repeated, and no count
-run has been made since the OTA2 change. Transistor figures come from the
+transfer run and the agreement run at fast were not repeated. After the
+OTA2 change (commit 33af8c7, 2026-12-26) `signoff sim bench/core.toml
+testmode convert` gave 160 with TEST_PASS high in both benches at tt, slow
+and fast; the transfer and agreement runs have not been repeated on it. Transistor figures come from the
 schematic with estimated wire loads, except the two rows marked extracted,
 which `signoff/ota1.toml` and `signoff/integ1.toml` judge on the drawn
 cells in the same CI run. SNDR comes from the real-number model
