@@ -6,11 +6,25 @@
 * 0, 1 let OTA1 recover from reset and leave y1 at -0.1 V, and the sixth
 * cycle, +FS with bit = 0, steps it by 2*a1*FS = +0.2 V, the largest step.
 * tools/measure.py times that last phi2. integ2 is the load.
+*
+* signoff drops the copy of every block that a configuration lists as a cell,
+* so the same deck runs on the schematics here and on the drawn integ1 in
+* signoff/integ1.toml.
 
 .include $ROOT/spice/ota1.spice
 .include $ROOT/spice/ota2.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
+.include $ROOT/spice/swboot.spice
+.include $ROOT/spice/swboot_k2.spice
+.include $ROOT/spice/swnand.spice
+.include $ROOT/spice/swinv.spice
+.include $ROOT/spice/nor2x1.spice
+.include $ROOT/spice/vrefboost.spice
+.include $ROOT/spice/clkgen.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/vcmi.spice
+.include $ROOT/spice/testdiv.spice
 
 .param tper   = {1/fclk}
 .param ncyc   = 64

@@ -446,16 +446,16 @@ LVS refuses.
    11.6 um within its 1 % tolerance.
 
    ``bench/ota1_dc.sp`` reads the pair's VSD - VDSsat and the flicker noise
-   by device name, which the flat extraction renumbers, and
-   ``bench/settling.sp`` takes the switch cells, clock generator, bias and
-   references from the cell list of ``signoff/dsm.toml``. The rows
-   therefore run on two new decks with the same stimulus and definitions.
-   ``bench/ota1_gain.sp`` prints only ``gain_db`` and ``op_ok``.
-   ``bench/integ1_settling.sp`` includes every block but integ1 from
-   ``spice/`` and keeps the post-processing of ``settling``, which fails a
-   step that ends more than 1 % from +0.2 V. signoff drops the deck's own
-   integ1 and simulates the extracted one. The run's deck
-   (``build/signoff/integ1/spec/integ1_settling/tt/run.sp``) holds no
+   by device name, which the flat extraction renumbers, so the gain row
+   runs on ``bench/ota1_gain.sp``, which prints only ``gain_db`` and
+   ``op_ok`` with the same servo and load. The settling row first ran on a
+   second copy of ``bench/settling.sp`` that also included the switch
+   cells, clock generator, bias and references, which
+   ``signoff/integ1.toml`` does not list. Those includes now stand in
+   ``bench/settling.sp`` itself, since signoff drops the copy of every
+   block that a configuration lists, so one deck serves both
+   configurations. In ``signoff/integ1.toml`` signoff drops the deck's
+   integ1 and simulates the extracted one: the run's deck holds no
    ``.subckt integ1``, and the ``cells.spice`` beside it holds Magic's flat
    integ1 with 1,546 capacitors.
 

@@ -98,8 +98,9 @@ is never committed, and `doc/integ1_layout.png` shows the result
 `signoff/ota1.toml` and `signoff/integ1.toml` sign off the drawn `ota1`
 and `integ1` on their own, each with one row at tt, slow and fast: OTA1's
 gain at ±0.3 V on `bench/ota1_gain.sp` and the first integrator's settling
-on `bench/integ1_settling.sp`, both simulated on Magic's extraction. In the
-CI run of commit 9e79b15 both ended SIGNOFF PASS with zero DRC errors and
+on `bench/settling.sp`, both simulated on Magic's extraction. In the
+CI run of commit 9e79b15 (where the settling deck was still a copy,
+`bench/integ1_settling.sp`, with the same stimulus) both ended SIGNOFF PASS with zero DRC errors and
 LVS matched (82 devices in ota1, 277 in integ1, against the schematics that
 `make schem` copies without their estimated wire-load capacitors, which LVS
 refuses). The extraction puts about 385 fF on each virtual ground and
