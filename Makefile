@@ -72,7 +72,7 @@ CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_passives_wcs,ss_passives_bcs
 crossings: rtl
 	mkdir -p build
 	$(SIGNOFF) sim bench/crossings.toml clkgen swboot switches comparator bias dividers ota1_dc \
-	  ota1_loop ota2_loop powerdown model --corner $(CROSSINGS) --out build/crossings -j 2 | tee build/crossings.log
+	  ota1_devices ota1_loop ota2_loop powerdown model --corner $(CROSSINGS) --out build/crossings -j 2 | tee build/crossings.log
 
 # whole-core count runs to their end, outside CI (hours of one core each)
 core: rtl

@@ -34,7 +34,7 @@ def count_deck(title, params):
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
     lines += [f".param {name} = {value}" for name, value in dict({"t_ramp": "1u"}, **params).items()]
     lines += ['.model dsm_logic d_cosim simulation="ivlng" sim_args=["./dsm_test"]',
-              f".include {ROOT}/bench/dsm_top.inc",
+              expand(f".include {ROOT}/bench/dsm_top.inc", ROOT, netlist_cells()),
               f".include {ROOT}/bench/count_readout.inc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -51,10 +51,59 @@ def bench_deck(path, replace=None):
     lines = text.splitlines()
     if not lines:
         raise RunError(f"{path} is empty")
+    lines[1:] = expand("\n".join(lines[1:]), os.path.join(ROOT, "bench"), netlist_cells()).splitlines()
     deck = [lines[0],
             f".include {signoff_env('SIGNOFF_HEADER')}",
             f".include {signoff_env('SIGNOFF_NETLIST')}"] + lines[1:]
     return "\n".join(deck) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Blocks that signoff supplies
+# ----------------------------------------------------------------------------
+SUBCKT  = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def netlist_cells(path=None):
+    """Names of the subcircuits that signoff's cell netlist defines, lowercased."""
+    path = path or signoff_env("SIGNOFF_NETLIST")
+    try:
+        with open(path) as handle:
+            return {m.group(1).lower() for m in map(SUBCKT.match, handle) if m}
+    except OSError as error:
+        raise RunError(f"cannot read the cell netlist {path}: {error}") from error
+
+
+def expand(text, base, cells):
+    """Deck text with the bench's own includes written in and block copies dropped.
+
+    An include of the project's bench/ folder is written in line by line, its
+    own includes resolved against its folder; an include of spice/NAME.spice
+    is dropped where the cell netlist defines NAME (signoff's copy, drawn or
+    schematic, stands in for it, as it does in a plain deck); every other
+    include keeps its absolute path.
+    """
+    out = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            out.append(line)
+            continue
+        path = os.path.normpath(os.path.join(base, match.group(1).replace("$ROOT", ROOT)))
+        name, ext = os.path.splitext(os.path.basename(path))
+        if os.path.dirname(path) == os.path.join(ROOT, "spice") and name.lower() in cells:
+            out.append(f"* {name}: the copy in signoff's cell netlist")
+        elif os.path.dirname(path) == os.path.join(ROOT, "bench"):
+            try:
+                with open(path) as handle:
+                    inner = handle.read()
+            except OSError as error:
+                raise RunError(f"cannot read {path}: {error}") from error
+            out.append(expand(inner, os.path.dirname(path), cells))
+        else:
+            out.append(f".include {path}")
+    return "\n".join(out)
 
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
