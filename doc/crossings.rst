@@ -263,3 +263,56 @@ supply the lowest OTA1 bandwidth (15.7 MHz, beta·GBW of 11.9 MHz against the
 9 MHz the settling needs). The boot cells' largest oxide voltage tracks the
 supply (1.33 V at 1.32 V), and their largest node excursion beyond a rail
 is 0.16 V, at the bottom plate of a switch whose input sits at VSS.
+
+4. OTA1 benches after the split
+===============================
+
+The pair's headroom and the flicker noise by device group were first
+printed by ``ota1_dc``; they are now printed by ``ota1_devices`` on OTA1's
+schematic, and ``ota1_dc`` prints only what is read at OTA1's pins, with
+its output loop closed at AC as well (design notes 6.14). Both benches were
+rerun at the five crossings with ``signoff sim bench/crossings.toml ota1_dc
+ota1_devices`` on 2026-12-26 (commit 736bcc2 with ``bench/ota1_devices.sp``
+reading the headroom at all three output levels, as committed after it).
+The gain, ``flicker_v2`` and the headroom are those of the table above to
+the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_hot_high
+     - ff_passives_wcs
+     - ss_passives_bcs
+   * - ``ota1_dc.gain_db``
+     - 63.06
+     - 60.12
+     - 60.90
+     - 60.14
+     - 63.06
+   * - ``ota1_dc.flicker_v2``
+     - 5.23e-11
+     - 7.29e-11
+     - 8.49e-11
+     - 7.38e-11
+     - 5.23e-11
+   * - ``ota1_devices.vsd_margin_mv``
+     - 200.4
+     - 166.8
+     - 114.5
+     - 127.9
+     - 200.4
+   * - ``ota1_devices.noise_pair_v2``
+     - 4.01e-11
+     - 5.62e-11
+     - 6.61e-11
+     - 5.71e-11
+     - 4.01e-11
+   * - ``ota1_devices.noise_load_v2``
+     - 1.21e-11
+     - 1.64e-11
+     - 1.85e-11
+     - 1.64e-11
+     - 1.21e-11

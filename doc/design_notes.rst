@@ -447,8 +447,8 @@ LVS refuses.
 
    ``bench/ota1_dc.sp`` reads the pair's VSD - VDSsat and the flicker noise
    by device name, which the flat extraction renumbers, so the gain row
-   runs on ``bench/ota1_gain.sp``, which prints only ``gain_db`` and
-   ``op_ok`` with the same servo and load. The settling row first ran on a
+   ran on a second deck that printed only ``gain_db`` and ``op_ok`` with
+   the same servo and load (section 6.14 replaces it). The settling row first ran on a
    second copy of ``bench/settling.sp`` that also included the switch
    cells, clock generator, bias and references, which
    ``signoff/integ1.toml`` does not list. Those includes now stand in
@@ -516,3 +516,62 @@ LVS refuses.
    ``signoff/ota1.toml`` beside ``signoff/dsm.toml`` (``make signoff``),
    and the whole-core count benches, which cannot finish in CI, now stop
    at 5 minutes instead of 15 to leave the cores for them.
+
+6.14 Drawn cells in the main configuration
+   ``signoff/drawn.cells.toml`` gives ``ota1`` and ``integ1`` their
+   layouts, LVS schematics and capacitive extraction, and both
+   ``signoff/dsm.toml`` and ``bench/core.toml`` include it, so every deck
+   that instantiates either cell simulates Magic's extraction instead of
+   the schematic with its estimated wire loads. Signoff drops the
+   ``.subckt`` of a listed cell from the deck and puts the extraction in
+   the ``cells.spice`` beside it; ``tools/spice_run.py`` does the same for
+   the command benches (a ``spice/NAME.spice`` include is dropped when the
+   cell netlist defines NAME). The gain, offset, mismatch and settling rows
+   are judged on the extraction. Five benches keep the schematic, each
+   with its reason in ``signoff/dsm.toml``: ``ota1_devices`` reads the
+   pair's VSD - VDSsat and the noise of each device by instance name,
+   which the flat extraction renumbers; ``ota1_loop`` breaks the
+   common-mode loop between ``ota1_core`` and ``ota1_cmfb``, which the
+   extraction joins; ``power`` and ``startup`` are whole-core transients
+   that did not end within CI's time on the extracted integrator
+   (section 6.13), and ``make core`` runs the power bench extracted;
+   ``powerdown`` reads both OTAs' CMFB control nodes by hierarchical name
+   (``xdut.xi1.xota.cmc``, which the flat extraction calls
+   ``xdut.xi1.xota_cmc``) for a DC figure that a capacitive extraction does
+   not move. The first run of ``powerdown`` with the extracted integ1 gave
+   no figure for that reason. ``signoff sim signoff/dsm.toml settling
+   powerdown --corner tt`` (2026-12-26) gave 111.92 ns settling on the
+   extraction, as ``signoff/integ1.toml`` gave in CI, and 0.062 uA in
+   power-down with cmc at 1.2 V in both OTAs on the schematic.
+
+   ``bench/ota1_dc.sp`` and ``bench/ota1_devices.sp`` share OTA1 with its
+   servo, load and CMFB stand-in (``bench/ota1_fixture.inc``); the first
+   prints only what is read at the OTA's pins and sources, and the
+   second, on the schematic, the quantities of named devices. The
+   headroom is still read at all three output levels and its lowest value
+   printed.
+
+   Failure: on the extraction, 6 of the 60 mismatch samples at -40 C
+   printed no gain (``op_ok`` 0). Cause: with the devices extracted one
+   finger each, ngspice's gmin and source stepping sometimes failed and
+   the operating point fell back to a transient start. The servo returned
+   the output through a 1 MH choke into 1 F, which opened the loop at AC
+   but gave a time constant of about 1000 s, so the transient start ended
+   with the choke's node far from its settled value (``v(d)`` unequal to
+   the servo's output) and the landing loop read a false state. Fix: the
+   loop is closed at DC and AC alike (a 0 V source in place of the
+   choke), and the gain is read at the OTA's own pins, vod over vip - vin,
+   so the loop does not enter it. The AC source stays in series with the
+   input, where the loop divides the OTA's noise and the signal alike, so
+   the noise referred to it is still the OTA's input noise. The input is
+   driven through 0.05·tanh(10·v(d)) on each side, unit slope at zero and
+   bounded at ±0.1 V, so a Newton trial cannot hold the pair in a state the
+   circuit never reaches. ``signoff sim signoff/dsm.toml ota1_dc --corner
+   tt`` (2026-12-26, commit 736bcc2) then landed all 60 samples: gain
+   61.97 dB at tt, lowest mismatch gain 60.72 dB (85 C, 1.08 V), offset
+   sigma 0.526 mV over 30 samples on the extraction against 0.385 mV on
+   the schematic in the CI run of commit 9e79b15 (the extraction draws an
+   instance for each finger, so each sample draws other mismatch values;
+   whether the larger sigma is more than sampling spread over 30 samples
+   was not traced; the limit is 3 mV). The schematic figures
+   at the five crossings did not move (crossings, section 4).

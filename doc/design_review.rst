@@ -43,8 +43,8 @@ it. Benches are named as in ``signoff/dsm.toml``.
      - serious
      - Second stage and first-stage loads use L of 0.5 um or more (the
        loads use 4 um).
-     - ``ota1_dc`` prints the pair's VSD - VDSsat (``vsd_margin_mv``) at
-       every corner.
+     - ``ota1_devices`` prints the pair's VSD - VDSsat (``vsd_margin_mv``)
+       at every corner, on the schematic.
    * - R4
      - SC CMFB transmission gates sit in their dead band at slow.
      - serious
@@ -197,7 +197,8 @@ design notes (section 5) give the figures of each repair.
      - The noise was the input pair's gate-current shot noise integrated
        on the capacitive virtual grounds of the noise run. The model now
        reads OTA1's noise with both grounds held. OTA1 is unchanged.
-     - ``ota1_dc`` (flicker by device group, ``ig_pair_pa``) and ``model``
+     - ``ota1_devices`` (flicker by device group, on the schematic),
+       ``ota1_dc`` (``flicker_v2``, ``ig_pair_pa``) and ``model``
        (``sndr_db``) at every corner.
    * - C7
      - ``ota1_dc`` printed gain and offset when its operating point failed.
