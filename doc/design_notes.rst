@@ -575,3 +575,36 @@ LVS refuses.
    whether the larger sigma is more than sampling spread over 30 samples
    was not traced; the limit is 3 mV). The schematic figures
    at the five crossings did not move (crossings, section 4).
+
+7. Model, logic and flow
+========================
+
+7.1 Derate read twice, and its effect never shown
+   The flow's timing script set the 5 % derate (cell and net delays x1.05
+   late, x0.95 early) after reading ``flow/constraint.sdc``, which already
+   sets the same derate for the flow itself. A probe of the slow corner's
+   final database in OpenSTA (2026-12-26) gave a worst setup slack of
+   193.0393 ns with the derate and 193.0823 ns after ``unset_timing_derate``,
+   so the derate was in force, but a slack printed before the script's own
+   derate lines equalled the one after them, and nothing in the report told
+   which figure was derated. The SDC is now the one place that sets the
+   derate. The timing script prints the derated slacks, then removes the
+   derate and prints the slacks without it, and ``flow/run_flow.py`` fails
+   unless both derated slacks are lower (``tests/test_flow.py``). ``signoff
+   sim signoff/dsm.toml flow`` (2026-12-26) gave setup and hold slack of
+   193.04 and 0.4226 ns at slow (193.08 and 0.4451 ns without the derate)
+   and 193.56 and 0.1503 ns at fast (193.58 and 0.1598 ns).
+
+7.2 Pair-area fault that the SNDR row did not catch
+   The planted pair-area fault left OTA1's input pair at the default
+   0.13 um length, an eighth of its gate area. The model row on OTA1's gain
+   caught it (48.8 dB at fast against 55 dB), but the SNDR row did not: on a
+   patched copy, ``signoff sim signoff/dsm.toml model --corner tt,fast``
+   (2026-12-26) gave 81.6 and 80.75 dB, because the kit's flicker noise grew
+   threefold (in-band 2.29e-10 V² at fast), not eightfold, and the shorter
+   channel lowers the gain more than it raises the noise. The fault is now a
+   dropped zero in the pair's width (18 um for 180 um), a tenth of the gate
+   area at the design length, which the same run put at 79.98 dB at tt and
+   79.23 dB at fast (OTA1 at 9.7 MHz GBW and 19 nV/rtHz white), and it is
+   held to the SNDR row. The design itself gave 87.03 and 86.13 dB at tt and
+   fast in the CI run of commit 9e79b15.

@@ -33,19 +33,20 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 
-# Sign-off derates
-set_timing_derate -early -cell_delay 0.95
-set_timing_derate -late  -cell_delay 1.05
-set_timing_derate -early -net_delay  0.95
-set_timing_derate -late  -net_delay  1.05
-
 # Reports
+# The 5 % derate is set in the SDC, which the flow reads too, so every path
+# below is derated; the slack without it is printed last, for comparison.
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_parasitic_annotation -report_unannotated
 check_setup -verbose
 puts "slack setup [format %.4f [worst_slack -max]]"
 puts "slack hold [format %.4f [worst_slack -min]]"
+
+# Slack without the derate
+unset_timing_derate
+puts "slack underated setup [format %.4f [worst_slack -max]]"
+puts "slack underated hold [format %.4f [worst_slack -min]]"
 """
 
 
@@ -157,14 +158,30 @@ def corner_slack(flow_home, env, corner):
     text = log.read_text()
     check_annotation(text, log)
 
-    slack = dict(re.findall(r"^slack (setup|hold) (\S+)$", text,
-                            flags=re.MULTILINE))
-    if set(slack) != {"setup", "hold"}:
-        raise FlowError(f"no slack in {log}")
-    setup, hold = float(slack["setup"]), float(slack["hold"])
+    return slacks(text, log)
+
+
+def slacks(text, log):
+    """Setup and hold slack with the derate, then without it."""
+    found = {}
+    for kind in ("setup", "hold"):
+        for prefix in ("", "underated "):
+            values = re.findall(rf"^slack {prefix}{kind} (\S+)$", text, flags=re.MULTILINE)
+            if len(values) != 1:
+                raise FlowError(f"no single {prefix}{kind} slack in {log}")
+            try:
+                found[prefix + kind] = float(values[0])
+            except ValueError:
+                raise FlowError(f"{prefix}{kind} slack is not a number in {log}")
+    setup, hold = found["setup"], found["hold"]
     if max(abs(setup), abs(hold)) > 1e6:
         raise FlowError(f"no constrained path in {log}")
-    return setup, hold
+
+    # The derate lengthens late paths and shortens early ones, so both
+    # slacks must be lower with it; equal slacks mean that the SDC lost it.
+    if not (setup < found["underated setup"] and hold < found["underated hold"]):
+        raise FlowError(f"the 5 % derate did not lower both slacks in {log}")
+    return setup, hold, found["underated setup"], found["underated hold"]
 
 
 def check_annotation(text, log):
@@ -191,9 +208,11 @@ def main():
         run_flow(flow_home, env)
         figures = {"drc_violations": drc_violations()}
         for corner in CORNER_LIBS:
-            setup, hold = corner_slack(flow_home, env, corner)
+            setup, hold, setup_underated, hold_underated = corner_slack(flow_home, env, corner)
             figures[f"setup_slack_{corner}_ns"] = setup
             figures[f"hold_slack_{corner}_ns"] = hold
+            figures[f"setup_slack_{corner}_underated_ns"] = setup_underated
+            figures[f"hold_slack_{corner}_underated_ns"] = hold_underated
     except FlowError as error:
         fail(str(error))
 
