@@ -600,9 +600,10 @@ LVS refuses.
    0.13 um length, an eighth of its gate area. The model row on OTA1's gain
    caught it (48.8 dB at fast against 55 dB), but the SNDR row did not: on a
    patched copy, ``signoff sim signoff/dsm.toml model --corner tt,fast``
-   (2026-12-26) gave 81.6 and 80.75 dB, because the kit's in-band flicker
-   noise of OTA1 grew threefold (2.29e-10 V² at fast), not eightfold. The
-   fault is now a
+   (2026-12-26) gave 81.6 and 80.75 dB, because OTA1's in-band flicker
+   noise in the model rose only to 2.29e-10 V² at fast, below the
+   3.1e-10 V² that the whole 80 dB budget allows at -6 dBFS. The fault is
+   now a
    dropped zero in the pair's width (18 um for 180 um), a tenth of the gate
    area at the design length, which the same run put at 79.98 dB at tt and
    79.23 dB at fast (OTA1 at 9.7 MHz GBW and 19 nV/rtHz white), and it is
