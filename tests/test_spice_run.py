@@ -47,3 +47,50 @@ def test_missing_bench_include_fails():
 def test_missing_netlist_fails():
     with pytest.raises(spice_run.RunError):
         spice_run.netlist_cells(os.path.join(CASES, "no_such_netlist.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Runs and figures
+# ----------------------------------------------------------------------------
+DIVIDER = """divider {name}
+vin  in  0  1
+r1   in  out  1k
+r2   out 0   {lower}
+.control
+set num_threads=1
+op
+let ratio = v(out)
+echo "ratio = $&ratio"
+{extra}
+.endc
+.end
+"""
+
+
+def test_run_all_one_at_a_time_and_strict(tmp_path):
+    jobs = {name: (str(tmp_path / name), DIVIDER.format(name=name, lower=lower, extra=""))
+            for name, lower in (("half", "1k"), ("third", "500"))}
+    results = spice_run.run_all(jobs, at_once=1, strict=True)
+    assert results["half"]["ratio"] == pytest.approx(0.5)
+    assert results["third"]["ratio"] == pytest.approx(1 / 3)
+    assert not os.path.lexists(tmp_path / "half" / "dsm_test")
+
+    broken = {"broken": (str(tmp_path / "broken"), DIVIDER.format(name="broken", lower="1k",
+                                                                 extra="let x = v(nowhere)"))}
+    assert spice_run.run_all(broken)["broken"]["ratio"] == pytest.approx(0.5)
+    with pytest.raises(spice_run.RunError):
+        spice_run.run_all(broken, strict=True)
+
+
+def test_parse_figures_refuses_a_word_for_a_number():
+    assert spice_run.parse_figures("Doing analysis at TEMP = 27.0\ncount = 160\n") == {"count": 160.0}
+    with pytest.raises(spice_run.RunError):
+        spice_run.parse_figures("count = many\n")
+
+
+def test_spice_number():
+    assert spice_run.spice_number("14.9u") == pytest.approx(14.9e-6)
+    assert spice_run.spice_number("2meg") == pytest.approx(2e6)
+    assert spice_run.spice_number("30f") == pytest.approx(30e-15)
+    with pytest.raises(spice_run.RunError):
+        spice_run.spice_number("u14")
