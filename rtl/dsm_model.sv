@@ -28,7 +28,8 @@ module dsm_model #(
     parameter real OTA2_WHITE        = 0.0,
     parameter real OTA2_CORNER       = 0.0,
 
-    // comparator: the differential input at which the decision flips
+    // comparator: the differential input at which the decision flips, and
+    // the time from the rising CLK edge to the bit
     parameter real COMPARATOR_OFFSET = 0.0,
     parameter real COMPARATOR_DELAY  = 20.0e-9,
 
@@ -136,8 +137,9 @@ module dsm_model #(
     // ------------------------------------------------------------------------
     // Comparator, on phic
     // ------------------------------------------------------------------------
-    // phic rises COMPARATOR_DELAY after CLK, after the logic has moved
-    // INT_RST, so the decision on the releasing edge is taken at y2 = 0.
+    // The bit follows the rising CLK edge by COMPARATOR_DELAY, clkgen's phic
+    // delay and the decision together. The logic has moved INT_RST by then,
+    // so the decision on the releasing edge is taken at y2 = 0.
     always @(posedge clk) begin
         #(COMPARATOR_DELAY * 1.0e9);
         if (!(int_rst || pd)) begin
