@@ -609,3 +609,23 @@ LVS refuses.
    79.23 dB at fast (OTA1 at 9.7 MHz GBW and 19 nV/rtHz white), and it is
    held to the SNDR row. The design itself gave 87.03 and 86.13 dB at tt and
    fast in the CI run of commit 9e79b15.
+
+7.3 Model parameters from arithmetic
+   The model bench took the capacitor values from cap_cmim's area and
+   perimeter terms at 27 C and used a fixed comparator delay. Each
+   cap_cmim instance is now simulated at the corner (an AC run at 1 MHz,
+   ``bench/model_cmim.sp``), and the comparator deck runs through clkgen
+   and measures the CLK-to-bit delay and the phi2 transfer time as well as
+   the offset. The kit's temperature coefficients move Cs1 from 2.2122 to
+   2.2117 pF at slow and from 1.8126 to 1.8130 pF at fast, and ``signoff
+   sim signoff/dsm.toml model --corner tt,slow,fast`` (2026-12-26) gave
+   87.03, 88.47 and 86.17 dB against 87.03, 88.59 and 86.13 dB before; the
+   old capacitor values in the new parameter file give back the old
+   figures exactly, and seeds 2 to 4 at slow gave 88.01, 88.08 and
+   87.57 dB, so the move is within one noise realisation's spread.
+
+7.4 Two elements of one name in integ2
+   ``spice/integ2.spice`` named both the DAC switch gates (swnand) and the
+   Cs2 DAC capacitors ``xcdp`` and ``xcdn``. ngspice expanded both, since
+   their inner names differ, but the model bench's netlist reader kept
+   whichever came last. The gates are now ``xgdp`` and ``xgdn``.

@@ -12,8 +12,8 @@
 * switch control and the fixed-unit gate phase, VREF + VDD in phi2
 xvb   phi2 vref gvr vdd vss vrefboost
 xcs   offs  phi1 vdd vss swinv                               ; sampling of y1
-xcdp  offdp ondp phi2 bit  vdd vss swnand                       ; DAC to VREF, positive
-xcdn  offdn ondn phi2 bitb vdd vss swnand                       ; DAC to VREF, negative
+xgdp  offdp ondp phi2 bit  vdd vss swnand                       ; DAC to VREF, positive
+xgdn  offdn ondn phi2 bitb vdd vss swnand                       ; DAC to VREF, negative
 xcr   offr  onr  phi1 rst  vdd vss swnand                       ; reset, phi1 only
 
 * ----------------------------------------------------------------------------

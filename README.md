@@ -97,17 +97,25 @@ is never committed, and `doc/integ1_layout.png` shows the result
 
 `signoff/ota1.toml` and `signoff/integ1.toml` sign off the drawn `ota1`
 and `integ1` on their own, each with one row at tt, slow and fast: OTA1's
-gain at ±0.3 V on `bench/ota1_gain.sp` and the first integrator's settling
+gain at ±0.3 V on `bench/ota1_dc.sp` and the first integrator's settling
 on `bench/settling.sp`, both simulated on Magic's extraction. In the
-CI run of commit 9e79b15 (where the settling deck was still a copy,
-`bench/integ1_settling.sp`, with the same stimulus) both ended SIGNOFF PASS with zero DRC errors and
+CI run of commit 9e79b15 both ended SIGNOFF PASS with zero DRC errors and
 LVS matched (82 devices in ota1, 277 in integ1, against the schematics that
 `make schem` copies without their estimated wire-load capacitors, which LVS
 refuses). The extraction puts about 385 fF on each virtual ground and
 515 fF on each output, against 20 and 50 fF estimated, and the settling
-rises by up to 28 ns at tt and fast (design notes 6.13). The main
-configuration `signoff/dsm.toml` still simulates the schematics, so the
-core benches do not yet see the drawn wiring (`signoff/pending`). The
+rises by up to 28 ns at tt and fast (design notes 6.13).
+
+The main configuration `signoff/dsm.toml` gives both cells their layouts
+too (`signoff/drawn.cells.toml`), so its OTA1 gain, offset and mismatch
+rows, its settling row and the whole-core count, transfer and agreement
+benches simulate the extraction. Five benches keep the schematic with the
+estimated wire loads, each for a reason given in the configuration and in
+design notes 6.14: `ota1_devices` and `powerdown` read devices and nodes
+by hierarchical names that the flat extraction renumbers, `ota1_loop`
+breaks OTA1's common-mode loop where the extraction joins it, and `power`
+and `startup` do not end within CI's time on the extracted integrator.
+The
 project's own rule script (`make rules`, `tools/layout_rules.py`) measures
 LU.b and the wide-line spacing rules on the drawn integrator in CI and
 finds no violation.
