@@ -120,6 +120,11 @@ let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm"
 
+* loop gain and phase for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_gain.txt tdb tph
+
 * common-mode loop, broken at the control gate
 alterparam di = 0
 alterparam cv = 1
