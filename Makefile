@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl schem layout rules sim check test signoff ekv crossings core clean
+.PHONY: all rtl schem layout rules sim check test signoff ekv datasheet crossings core clean
 
 all: rtl layout
 
@@ -66,6 +66,18 @@ check: rtl layout rules test signoff
 # EKV characterisation table, doc/ekv_tt.csv
 ekv:
 	$(PYTHON) tools/ekv.py char --corner tt
+
+# datasheet tables and plots from the sign-off runs, doc/datasheet_tables.rst
+# and doc/plots; figures the runs lack come from doc/datasheet_baseline.toml
+RUN        ?= build/signoff/dsm
+RUN_OTA1   ?= build/signoff/ota1
+RUN_INTEG1 ?= build/signoff/integ1
+datasheet:
+	$(PYTHON) tools/op_points.py --corner tt --out build/op
+	$(PYTHON) tools/datasheet.py --baseline doc/datasheet_baseline.toml --devices build/op/tt/devices.csv \
+	  --run dsm $(RUN) "signoff run signoff/dsm.toml" \
+	  --run ota1 $(RUN_OTA1) "signoff run signoff/ota1.toml" \
+	  --run integ1 $(RUN_INTEG1) "signoff run signoff/integ1.toml"
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_passives_wcs,ss_passives_bcs
