@@ -157,8 +157,8 @@ row is judged at the slow corner.
 6. Typical curves
 =================
 
-The curves below come from the runs named in each caption and in section
-5.1, at the typical corner.
+The curves below are taken at the typical corner. Each plot names its run
+(section 5.1) and its generator in its lower right corner.
 
 .. figure:: plots/spectrum.png
 
@@ -236,11 +236,11 @@ causes account for the rest. The switch and gate cells (``swboot``,
 power-down devices, the integrators' top-plate and DAC switches and the
 enables of the two rppd strings state an IC that their W/L and the fitted
 I_0 do not give at the stated I_D, so for them the stated IC is a label
-rather than a sizing figure. The minimum-length devices of the clock
-generator, the comparator and the k = 2 sampling switch that run at an IC of
-20 or more lie beyond the IC = 2 point at which I_0 is fitted, where the
-long-channel EKV expression no longer holds. The ranges of each group are
-given above.
+rather than a sizing figure. The other devices beyond 10 % (in the clock
+generator, the comparator and the k = 2 sampling switch) have a length of
+0.13 um and an IC of 20 or more, far past the IC = 2 point at which I_0 is
+fitted, where the long-channel EKV expression no longer holds. The ranges of
+each group are given above.
 
 7.3 Devices
 -----------
