@@ -629,3 +629,16 @@ LVS refuses.
    Cs2 DAC capacitors ``xcdp`` and ``xcdn``. ngspice expanded both, since
    their inner names differ, but the model bench's netlist reader kept
    whichever came last. The gates are now ``xgdp`` and ``xgdn``.
+
+7.5 Stated inversion levels that the widths did not give
+   The EKV table of the datasheet (``tools/op_points.py`` and
+   ``tools/datasheet.py``, 2026-12-26) found 82 devices whose commented IC
+   differed by more than 25 % from the IC that their W/L and the fitted I_0
+   give at the commented I_D: the switch and gate cells, the power-down
+   devices, the integrators' switches and the enables of the rppd strings.
+   Their widths had been set for on-resistance and their comments not
+   updated (in swboot, IC = 6 was written where the width gives 83). The
+   comments now carry the IC of the drawn width; no device changed. With
+   them, 163 of the 239 devices are within 10 % of the predicted gm/ID at tt,
+   and the other 76 are 0.13 um devices at IC above 10, beyond the range in
+   which the long-channel expression holds.

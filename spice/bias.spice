@@ -8,8 +8,8 @@
 .subckt bias ibias pd ib1 ib2 vdd vss
 
 * power-down control
-xpi  pdb  pd   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=4   L=0.13 ID=50u edge, inverter
-xni  pdb  pd   vss  vss sg13_lv_nmos w=0.5u  l=0.13u        ; IC=2   L=0.13 ID=50u edge, inverter
+xpi  pdb  pd   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=41.7 L=0.13 ID=50u edge, inverter
+xni  pdb  pd   vss  vss sg13_lv_nmos w=0.5u  l=0.13u        ; IC=25.3 L=0.13 ID=50u edge, inverter
 
 * input branch, 50 uA from the bench
 xc0  ibias vcn n0   vss sg13_lv_nmos w=6.72u l=0.5u ng=4    ; IC=5   L=0.5  ID=50u, input cascode
@@ -30,10 +30,10 @@ xc2  ib2  vcn  n2   vss sg13_lv_nmos w=0.34u l=0.5u         ; IC=5   L=0.5  ID=2
 xm3  n2   ibias vss vss sg13_lv_nmos w=0.32u l=1u           ; IC=10  L=1    ID=2.5u, mirror
 
 * power-down clamps
-xk0  ibias pd  vss  vss sg13_lv_nmos w=1u    l=0.13u        ; IC=1   L=0.13 ID=50u, absorbs the bench current
-xk1  vcn  pd   vss  vss sg13_lv_nmos w=0.5u  l=0.13u        ; IC=1   L=0.13 ID=5u, cascode line off
-xk2  np   pdb  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=1   L=0.13 ID=5u, turn-around off
-xk3  ib1  pdb  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=1   L=0.13 ID=10u, OTA1 reference off
-xk4  ib2  pdb  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=1   L=0.13 ID=2.5u, OTA2 reference off
+xk0  ibias pd  vss  vss sg13_lv_nmos w=1u    l=0.13u        ; IC=12.6 L=0.13 ID=50u, absorbs the bench current
+xk1  vcn  pd   vss  vss sg13_lv_nmos w=0.5u  l=0.13u        ; IC=2.53 L=0.13 ID=5u, cascode line off
+xk2  np   pdb  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=4.17 L=0.13 ID=5u, turn-around off
+xk3  ib1  pdb  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=8.34 L=0.13 ID=10u, OTA1 reference off
+xk4  ib2  pdb  vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u        ; IC=2.08 L=0.13 ID=2.5u, OTA2 reference off
 
 .ends bias

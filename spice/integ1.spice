@@ -30,8 +30,8 @@ xstp1 vref bp1 offt ont vdd vss swboot
 * DAC, VREF when bit
 xdrp  vref bp5 offdp ondp vdd vss swboot_k2
 xgzp  gzp  phi2b bit vdd vss nor2x1
-xdzp  bp5  gzp  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
-xdvp  bp1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
+xdzp  bp5  gzp  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=25.3 L=0.13 ID=200u edge, DAC to VSS
+xdvp  bp1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=31.3 L=0.13 ID=150u edge, fixed unit to VDD
 
 * capacitors
 xcsp5 tpp  bp5  cap_cmim w=14.9u l=14.9u m=5                   ; Cs1 DAC group
@@ -39,8 +39,8 @@ xcsp1 tpp  bp1  cap_cmim w=14.9u l=14.9u m=1                   ; Cs1 fixed unit
 xcip  sin  vop  cap_cmim w=14.9u l=14.9u m=30                  ; Cint1, top plate on the virtual ground
 
 * top plate
-xtcp  tpp  phi1e vcmi vss sg13_lv_nmos w=4u l=0.3u              ; IC=2 L=0.3 ID=100u edge, to VCMI
-xtop  tpp  phi2e sin  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=200u edge, to the virtual ground
+xtcp  tpp  phi1e vcmi vss sg13_lv_nmos w=4u l=0.3u              ; IC=11.1 L=0.3 ID=100u edge, to VCMI
+xtop  tpp  phi2e sin  vss sg13_lv_nmos w=8u l=0.3u              ; IC=11.1 L=0.3 ID=200u edge, to the virtual ground
 
 * ----------------------------------------------------------------------------
 * Negative half
@@ -52,15 +52,15 @@ xstn1 vtn  bn1 offt ont vdd vss swboot
 
 xdrn  vref bn5 offdn ondn vdd vss swboot_k2
 xgzn  gzn  phi2b bitb vdd vss nor2x1
-xdzn  bn5  gzn  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=20 L=0.13 ID=200u edge, DAC to VSS
-xdvn  bn1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=12 L=0.13 ID=150u edge, fixed unit to VDD
+xdzn  bn5  gzn  vss  vss sg13_lv_nmos w=2u l=0.13u             ; IC=25.3 L=0.13 ID=200u edge, DAC to VSS
+xdvn  bn1  phi2b vdd vdd sg13_lv_pmos w=2u l=0.13u             ; IC=31.3 L=0.13 ID=150u edge, fixed unit to VDD
 
 xcsn5 tpn  bn5  cap_cmim w=14.9u l=14.9u m=5
 xcsn1 tpn  bn1  cap_cmim w=14.9u l=14.9u m=1
 xcin  sip  von  cap_cmim w=14.9u l=14.9u m=30
 
-xtcn  tpn  phi1e vcmi vss sg13_lv_nmos w=4u l=0.3u              ; IC=2 L=0.3 ID=100u edge, to VCMI
-xton  tpn  phi2e sip  vss sg13_lv_nmos w=8u l=0.3u              ; IC=2 L=0.3 ID=200u edge, to the virtual ground
+xtcn  tpn  phi1e vcmi vss sg13_lv_nmos w=4u l=0.3u              ; IC=11.1 L=0.3 ID=100u edge, to VCMI
+xton  tpn  phi2e sip  vss sg13_lv_nmos w=8u l=0.3u              ; IC=11.1 L=0.3 ID=200u edge, to the virtual ground
 
 * ----------------------------------------------------------------------------
 * OTA and reset
@@ -75,7 +75,7 @@ xota  sip  sin  vop  von  ib  vref phi1 phi1e phi2 pd vdd vss ota1
 * every phi2. Held on through the whole hold, its gate leaked down to VDD
 * and the switch opened at slow.
 xrso  vop  von  offr onr vdd vss swboot
-xrsi  sip  rst  sin  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, virtual grounds
+xrsi  sip  rst  sin  vss  sg13_lv_nmos w=2u l=0.3u              ; IC=11.1 L=0.3 ID=50u edge, virtual grounds
 
 * estimated wire loads
 cwtp  tpp  vss  30f

@@ -24,15 +24,15 @@ xsfp  y1p  bfp  offs phi1  vdd vss swboot k=1                       ; fixed unit
 
 xdrp  vref bdp  offdp ondp vdd vss swboot k=1                       ; DAC to VREF when bit
 xgzp  gzp  phi2b bit vdd vss nor2x1
-xdzp  bdp  gzp  vss  vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, DAC to VSS
-xdfp  bfp  gvr  vref vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, fixed units to VREF
+xdzp  bdp  gzp  vss  vss sg13_lv_nmos w=1u l=0.13u             ; IC=25.3 L=0.13 ID=100u edge, DAC to VSS
+xdfp  bfp  gvr  vref vss sg13_lv_nmos w=1u l=0.13u             ; IC=25.3 L=0.13 ID=100u edge, fixed units to VREF
 
 xcdp  tpp  bdp  cap_cmim w=9.12u l=9.12u m=1                   ; Cs2 DAC unit
 xcfp  tpp  bfp  cap_cmim w=9.12u l=9.12u m=2                   ; Cs2 fixed units
 xcip  sin  vop  cap_cmim w=9.12u l=9.12u m=5                   ; Cint2
 
-xtcp  tpp  phi1e vcmi vss sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, to VCMI
-xtop  tpp  phi2e sin  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, to the virtual ground
+xtcp  tpp  phi1e vcmi vss sg13_lv_nmos w=1u l=0.3u              ; IC=11.1 L=0.3 ID=25u edge, to VCMI
+xtop  tpp  phi2e sin  vss sg13_lv_nmos w=2u l=0.3u              ; IC=11.1 L=0.3 ID=50u edge, to the virtual ground
 
 * ----------------------------------------------------------------------------
 * Negative half
@@ -42,15 +42,15 @@ xsfn  y1n  bfn  offs phi1  vdd vss swboot k=1
 
 xdrn  vref bdn  offdn ondn vdd vss swboot k=1
 xgzn  gzn  phi2b bitb vdd vss nor2x1
-xdzn  bdn  gzn  vss  vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, DAC to VSS
-xdfn  bfn  gvr  vref vss sg13_lv_nmos w=1u l=0.13u             ; IC=20 L=0.13 ID=100u edge, fixed units to VREF
+xdzn  bdn  gzn  vss  vss sg13_lv_nmos w=1u l=0.13u             ; IC=25.3 L=0.13 ID=100u edge, DAC to VSS
+xdfn  bfn  gvr  vref vss sg13_lv_nmos w=1u l=0.13u             ; IC=25.3 L=0.13 ID=100u edge, fixed units to VREF
 
 xcdn  tpn  bdn  cap_cmim w=9.12u l=9.12u m=1
 xcfn  tpn  bfn  cap_cmim w=9.12u l=9.12u m=2
 xcin  sip  von  cap_cmim w=9.12u l=9.12u m=5
 
-xtcn  tpn  phi1e vcmi vss sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, to VCMI
-xton  tpn  phi2e sip  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=50u edge, to the virtual ground
+xtcn  tpn  phi1e vcmi vss sg13_lv_nmos w=1u l=0.3u              ; IC=11.1 L=0.3 ID=25u edge, to VCMI
+xton  tpn  phi2e sip  vss sg13_lv_nmos w=2u l=0.3u              ; IC=11.1 L=0.3 ID=50u edge, to the virtual ground
 
 * ----------------------------------------------------------------------------
 * OTA and reset
@@ -58,7 +58,7 @@ xton  tpn  phi2e sip  vss sg13_lv_nmos w=2u l=0.3u              ; IC=2 L=0.3 ID=
 xota  sip  sin  vop  von  ib  vref phi1 phi1e phi2 pd vdd vss ota2
 
 xrso  vop  von  offr onr  vdd vss swboot k=1
-xrsi  sip  rst  sin  vss  sg13_lv_nmos w=1u l=0.3u              ; IC=2 L=0.3 ID=25u edge, virtual grounds
+xrsi  sip  rst  sin  vss  sg13_lv_nmos w=1u l=0.3u              ; IC=11.1 L=0.3 ID=25u edge, virtual grounds
 
 * estimated wire loads
 cwtp  tpp  vss  10f

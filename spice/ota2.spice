@@ -82,8 +82,8 @@ xd2    cmc  gb2  cmc  vss sg13_lv_nmos w=0.5u l=0.13u  ; IC=10 L=0.13 ID=20u edg
 * power-down clamp
 * Every switch at cmc is open while the clocks are stopped, so cmc is held
 * at VDD to keep the CMFB PMOS of the load diode off.
-xpdi   pdb  pd   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; IC=4  L=0.13 ID=10u edge, inverter
-xpdn   pdb  pd   vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; IC=2  L=0.13 ID=10u edge, inverter
-xpdc   cmc  pdb  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; IC=4  L=0.13 ID=10u edge, cmc to VDD
+xpdi   pdb  pd   vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; IC=13.9 L=0.13 ID=10u edge, inverter
+xpdn   pdb  pd   vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; IC=8.42 L=0.13 ID=10u edge, inverter
+xpdc   cmc  pdb  vdd  vdd sg13_lv_pmos w=0.3u l=0.13u  ; IC=13.9 L=0.13 ID=10u edge, cmc to VDD
 
 .ends ota2_cmfb

@@ -9,8 +9,8 @@
 .subckt vcmi vref pd vcmi vdd vss
 
 * power-down control
-xpi  pdb  pd   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u   ; IC=4 L=0.13 ID=50u edge, inverter
-xni  pdb  pd   vss  vss sg13_lv_nmos w=0.5u l=0.13u   ; IC=2 L=0.13 ID=50u edge, inverter
+xpi  pdb  pd   vdd  vdd sg13_lv_pmos w=0.5u l=0.13u   ; IC=41.7 L=0.13 ID=50u edge, inverter
+xni  pdb  pd   vss  vss sg13_lv_nmos w=0.5u l=0.13u   ; IC=25.3 L=0.13 ID=50u edge, inverter
 
 * upper string, 5 units
 xru1  vref  u1    vss rppd w=0.5u l=6.4u  ; 3.33 kOhm unit
@@ -29,7 +29,7 @@ xrd6  d5    d6    vss rppd w=0.5u l=6.4u  ; 3.33 kOhm unit
 xrd7  d6    bot   vss rppd w=0.5u l=6.4u  ; 3.33 kOhm unit
 
 * enable and decoupling
-xen  bot  pdb  vss  vss sg13_lv_nmos w=4u l=0.13u     ; IC=0.3 L=0.13 ID=15u, 40 Ohm against 23 kOhm below the tap
+xen  bot  pdb  vss  vss sg13_lv_nmos w=4u l=0.13u     ; IC=0.948 L=0.13 ID=15u, 40 Ohm against 23 kOhm below the tap
 xcd  vcmi vss  cap_cmim w=81.6u l=81.6u               ; 10 pF
 
 .ends vcmi
