@@ -316,3 +316,59 @@ the printed digits.
      - 1.85e-11
      - 1.64e-11
      - 1.21e-11
+
+5. Model bench on simulated capacitors
+======================================
+
+The model bench now takes each capacitor from an AC run of the kit's
+cap_cmim at the corner and measures the comparator's delay through the
+clock generator (design notes 7.3). It was rerun at the five crossings with
+``signoff sim bench/crossings.toml model`` on 2026-12-26 (commit a8ffd55).
+The SNDR moved by at most 0.5 dB from the table above, within the spread of
+one noise realisation, and no case missed a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_hot_high
+     - ff_passives_wcs
+     - ss_passives_bcs
+   * - ``model.cs1_pf``
+     - 2.212
+     - 1.813
+     - 2.213
+     - 2.213
+     - 1.812
+   * - ``model.comparator_delay_ns``
+     - 36.5
+     - 22.0
+     - 30.4
+     - 27.9
+     - 27.9
+   * - ``model.transfer_ns``
+     - 220.8
+     - 230.6
+     - 225.4
+     - 227.1
+     - 226.4
+   * - ``model.ota1_gbw_mhz``
+     - 21.3
+     - 19.6
+     - 15.7
+     - 16.3
+     - 26.0
+   * - ``model.ota1_flicker_v2``
+     - 2.19e-11
+     - 3.05e-11
+     - 3.55e-11
+     - 3.09e-11
+     - 2.19e-11
+   * - ``model.sndr_db``
+     - 88.47
+     - 86.18
+     - 86.55
+     - 86.64
+     - 87.98
