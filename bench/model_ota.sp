@@ -133,9 +133,14 @@ let gain_neg_db = db((v(vop) - v(von))/(v(gp) - v(gn)))
 echo "gain_neg_db = $&gain_neg_db"
 destroy all
 
-* voltage then current injection for Tian's loop gain
+* input offset at vod = 0, the differential input that the servo holds
 alterparam vdm = 0
 reset
+op
+let offset_v = v(gp) - v(gn)
+echo "offset_v = $&offset_v"
+
+* voltage then current injection for Tian's loop gain
 ac dec 20 10k 100meg
 let vid = v(gp) - v(gn)
 let vod = v(vop) - v(von)

@@ -622,7 +622,13 @@ LVS refuses.
    87.03, 88.47 and 86.17 dB against 87.03, 88.59 and 86.13 dB before; the
    old capacitor values in the new parameter file give back the old
    figures exactly, and seeds 2 to 4 at slow gave 88.01, 88.08 and
-   87.57 dB, so the move is within one noise realisation's spread.
+   87.57 dB, so the move is within one noise realisation's spread. The
+   test divider's tap and OTA1's input offset were the last two defaults:
+   the tap is now read from an operating point of ``testdiv`` (0.79244,
+   0.79249 and 0.79253 of VREF at tt, slow and fast against 19/24 =
+   0.79167 drawn, the enable switch's resistance at the foot of the
+   string) and the offset from the OTA deck at vod = 0 (below 0.02 uV, the
+   circuit being symmetric), with the same SNDR figures.
 
 7.4 Two elements of one name in integ2
    ``spice/integ2.spice`` named both the DAC switch gates (swnand) and the

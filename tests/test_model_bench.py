@@ -136,12 +136,14 @@ def test_noise_fit(tmp_path):
 # Model in Icarus
 # ----------------------------------------------------------------------------
 def figures(white=0.0, corner_hz=0.0):
-    ota = {"gain_db": 62.0, "gbw": 20e6, "beta": 0.75, "ugf": 14e6, "white": 0.0, "corner_hz": 0.0}
+    ota = {"gain_db": 62.0, "offset": 0.0, "gbw": 20e6, "beta": 0.75, "ugf": 14e6, "white": 0.0,
+           "corner_hz": 0.0}
     return {
         "capacitors": {"cs1": 2.0e-12, "cdac1": 2.0e-12 * 5 / 6, "cint1": 10e-12,
                        "cs2": 375e-15, "cdac2": 125e-15, "cint2": 625e-15},
         "ota1": dict(ota, white=white, corner_hz=corner_hz),
         "ota2": dict(ota, beta=0.47),
+        "test_ratio": 19 / 24,
         "comparator_offset": 0.0,
         "comparator_delay": 20e-9,
         "transfer": 235e-9,
@@ -166,6 +168,19 @@ def test_model_count_of_test_input(tmp_path):
     # of the integrators moves it by one count at most
     values = dict(bench.model_parameters(figures(), noise=False), **STIMULUS)
     assert abs(bench.model_count(tmp_path, values) - 160) <= 1
+
+
+def test_model_count_follows_divider_and_offset(tmp_path):
+    # a tap at half of VREF gives 0.3 V, 0.6 FS and 128*1.6 = 204.8 counts;
+    # an OTA1 that balances at +50 mV of input takes 0.1 FS (12.8 counts) off 160
+    block = figures()
+    block["test_ratio"] = 0.5
+    values = dict(bench.model_parameters(block, noise=False), **STIMULUS)
+    assert abs(bench.model_count(tmp_path / "divider", values) - 204.8) <= 1.2
+    block = figures()
+    block["ota1"]["offset"] = 0.05
+    values = dict(bench.model_parameters(block, noise=False), **STIMULUS)
+    assert abs(bench.model_count(tmp_path / "offset", values) - 147.2) <= 1.2
 
 
 def test_model_ktc_noise(tmp_path):

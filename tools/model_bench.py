@@ -184,6 +184,17 @@ def cmim_values(results, geometries):
 # ----------------------------------------------------------------------------
 # Comparator and clock
 # ----------------------------------------------------------------------------
+def testdiv_job(corner):
+    return deck_job(corner, corner["dir"] / "testdiv", "model_testdiv", block_includes(["testdiv"]), {})
+
+
+def testdiv_ratio(figures):
+    require(figures, ["test_ratio"], "testdiv")
+    if not 0 < figures["test_ratio"] < 1:
+        raise BenchError(f"testdiv: tap ratio {figures['test_ratio']:g} outside 0 to 1")
+    return figures["test_ratio"]
+
+
 def comparator_job(corner):
     return deck_job(corner, corner["dir"] / "comparator", "model_comparator",
                     block_includes(["clkgen", "comparator"]), {})
@@ -237,7 +248,7 @@ def ota_job(corner, ota, capacitors, wires, fclk):
 
 def ota_figures(folder, figures, fclk):
     ota = folder.name
-    require(figures, ["gain_pos_db", "gain_neg_db", "vod_pos", "vod_neg"], ota)
+    require(figures, ["gain_pos_db", "gain_neg_db", "vod_pos", "vod_neg", "offset_v"], ota)
     for level, name in ((0.3, "vod_pos"), (-0.3, "vod_neg")):
         if abs(figures[name] - level) > 0.03:
             raise BenchError(f"{ota}: servo left the output at {figures[name]:.3f} V, not {level} V")
@@ -245,6 +256,7 @@ def ota_figures(folder, figures, fclk):
     white, corner_hz = noise_fit(folder / "noise.txt", band_low=first_noise_bin_hz(fclk))
     return {
         "gain_db":   min(figures["gain_pos_db"], figures["gain_neg_db"]),
+        "offset":    figures["offset_v"],
         **loop,
         "white":     white,
         "corner_hz": corner_hz,
@@ -344,11 +356,14 @@ def model_parameters(figures, noise, seed=1):
         "CS2":               caps["cs2"],
         "CDAC2":             caps["cdac2"],
         "CINT2":             caps["cint2"],
+        "TEST_RATIO":        figures["test_ratio"],
         "OTA1_GAIN":         10 ** (ota1["gain_db"] / 20),
         "OTA1_GBW":          ota1["gbw"],
         "OTA1_BETA":         ota1["beta"],
         "OTA1_WHITE":        ota1["white"],
         "OTA1_CORNER":       ota1["corner_hz"],
+        # the model adds its offset to the input, the OTA needs it at the input
+        "OTA1_OFFSET":       -ota1["offset"],
         "OTA2_GAIN":         10 ** (ota2["gain_db"] / 20),
         "OTA2_GBW":          ota2["gbw"],
         "OTA2_BETA":         ota2["beta"],
@@ -457,8 +472,10 @@ def block_figures(corner):
     geometries, wires = capacitor_instances()
     jobs = cmim_jobs(corner, geometries)
     jobs["comparator"] = comparator_job(corner)
+    jobs["testdiv"] = testdiv_job(corner)
     results = run_all(jobs, at_once=AT_ONCE, strict=True)
     clock = comparator_figures(corner, results.pop("comparator"))
+    test_ratio = testdiv_ratio(results.pop("testdiv"))
     capacitors = cmim_values(results, geometries)
 
     jobs = {ota: ota_job(corner, ota, capacitors, wires, clock["fclk"]) for ota in ("ota1", "ota2")}
@@ -467,6 +484,7 @@ def block_figures(corner):
         "capacitors": capacitors,
         "ota1":       ota_figures(folder / "ota1", results["ota1"], clock["fclk"]),
         "ota2":       ota_figures(folder / "ota2", results["ota2"], clock["fclk"]),
+        "test_ratio": test_ratio,
         **clock,
     }
 
@@ -485,6 +503,7 @@ def report(figures):
         ("cr1_ff",               caps["cr1"] * 1e15),
         ("cr2_ff",               caps["cr2"] * 1e15),
         ("ktc_v2",               4 * kt / (caps["cs1"] * oversampling)),
+        ("test_ratio",           figures["test_ratio"]),
         ("comparator_offset_mv", figures["comparator_offset"] * 1e3),
         ("comparator_delay_ns",  figures["comparator_delay"] * 1e9),
         ("transfer_ns",          figures["transfer"] * 1e9),
@@ -496,6 +515,7 @@ def report(figures):
         block = figures[ota]
         lines += [
             (f"{ota}_gain_db",            block["gain_db"]),
+            (f"{ota}_offset_uv",          block["offset"] * 1e6),
             (f"{ota}_gbw_mhz",            block["gbw"] * 1e-6),
             (f"{ota}_beta",               block["beta"]),
             (f"{ota}_ugf_mhz",            block["ugf"] * 1e-6),
