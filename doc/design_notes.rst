@@ -625,9 +625,10 @@ LVS refuses.
    87.57 dB, so the move is within one noise realisation's spread. The
    test divider's tap and OTA1's input offset were the last two defaults:
    the tap is now read from an operating point of ``testdiv`` (0.79244,
-   0.79249 and 0.79253 of VREF at tt, slow and fast against 19/24 =
-   0.79167 drawn, the enable switch's resistance at the foot of the
-   string) and the offset from the OTA deck at vod = 0 (below 0.02 uV, the
+   0.79249 and 0.79253 of VREF at tt, slow and fast against the 19/24 =
+   0.79167 of the unit count; the shares of the enable switch at the foot
+   of the string and of the resistors' voltage dependence were not
+   separated) and the offset from the OTA deck at vod = 0 (below 0.02 uV, the
    circuit being symmetric), with the same SNDR figures.
 
 7.4 Two elements of one name in integ2
