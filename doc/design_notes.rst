@@ -518,7 +518,7 @@ LVS refuses.
    at 5 minutes instead of 15 to leave the cores for them.
 
 6.14 Drawn cells in the main configuration
-   ``signoff/drawn.cells.toml`` gives ``ota1`` and ``integ1`` their
+   ``signoff/parts/drawn_cells.toml`` gives ``ota1`` and ``integ1`` their
    layouts, LVS schematics and capacitive extraction, and both
    ``signoff/dsm.toml`` and ``bench/core.toml`` include it, so every deck
    that instantiates either cell simulates Magic's extraction instead of

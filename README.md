@@ -107,7 +107,7 @@ refuses). The extraction puts about 385 fF on each virtual ground and
 rises by up to 28 ns at tt and fast (design notes 6.13).
 
 The main configuration `signoff/dsm.toml` gives both cells their layouts
-too (`signoff/drawn.cells.toml`), so its OTA1 gain, offset and mismatch
+too (`signoff/parts/drawn_cells.toml`), so its OTA1 gain, offset and mismatch
 rows, its settling row and the whole-core count, transfer and agreement
 benches simulate the extraction. Five benches keep the schematic with the
 estimated wire loads, each for a reason given in the configuration and in
