@@ -172,7 +172,7 @@ The table below lists where each part of the design lives.
 | `layout/` | the klayout.db scripts of the first integrator and `render.py`, which draws its picture |
 | `tools/` | EKV sizing (`ekv.py`), measurements (`measure.py`), the layout rule script, command benches |
 | `flow/` | OpenROAD configuration, constraints and the flow bench |
-| `signoff/` | configuration, the locked limits copy and the pending list |
+| `signoff/` | the configurations, the locked limits copy, the pending list and `parts/`, fragments that several configurations include |
 | `doc/` | datasheet with its generated tables and curves, design notes, design review table, crossing runs, EKV table, layout picture |
 | `tests/` | measurement, rule-script and model tests, `cases/` inputs, `faults/` planted faults |
 
