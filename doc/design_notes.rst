@@ -576,6 +576,13 @@ LVS refuses.
    was not traced; the limit is 3 mV). The schematic figures
    at the five crossings did not move (crossings, section 4).
 
+   ``signoff sim bench/core.toml testmode --corner tt`` on commit 736bcc2
+   (2026-12-26), with the extracted integ1 in its cells file, counted 160
+   with TEST_PASS high, as on the schematic, after 139 minutes of one core
+   on a machine loaded by other runs (75 to 110 minutes on the schematic).
+   A convert run started beside it was stopped after 124 minutes to free
+   the core for a CI run, and gave no figure.
+
 7. Model, logic and flow
 ========================
 

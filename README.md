@@ -137,12 +137,13 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`, which CI prints. `pytest` and `numpy` come from
 PyPI and `.ci/run` installs them.
 
-`make sim` runs one whole-core transient of about 350 clock cycles, which
-takes 75 to 110 minutes of one core. The other targets are listed below.
+`make sim` runs one whole-core transient of about 350 clock cycles on the
+extracted first integrator, which took 139 minutes of one core (75 to 110
+minutes on the schematic). The other targets are listed below.
 
 | Target | What it runs |
 |---|---|
-| `make core` | every count bench to its end at every corner (`bench/core.toml`), thirteen ngspice runs of 75 to 110 minutes each |
+| `make core` | every count bench to its end at every corner (`bench/core.toml`), thirteen ngspice runs of 75 to 110 minutes each on the schematic; the testmode run at tt on the extracted integ1 took 139 minutes |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`bench/crossings.toml`), results in `doc/crossings.rst` |
 | `make layout` | the drawn cells, into `build/gds` |
 | `make rules` | the project's LU.b and wide-line spacing script on the drawn integrator |
