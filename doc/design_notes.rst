@@ -583,6 +583,20 @@ LVS refuses.
    A convert run started beside it was stopped after 124 minutes to free
    the core for a CI run, and gave no figure.
 
+6.15 Settling runs stopped by their time limit in CI
+   The first clean-clone run of ``.ci/run`` with the drawn cells in
+   ``signoff/dsm.toml`` (commit 25ce3f4, 2026-12-26) ran six extracted
+   settling transients side by side, three for each configuration, beside
+   the power, start-up and count benches, with the load near 15 on 8 cores.
+   The dsm settling runs at tt and slow reached the bench's 40-minute limit
+   and were stopped, so the run would have ended SIGNOFF FAIL; it was ended
+   by hand after 41 minutes, and no other figure of it is used. The
+   integrator's own configuration gives the same deck 90 minutes, and
+   ``signoff/dsm.toml`` now does too. Start-up and power get 60 and 90
+   minutes, and the count benches, which CI cannot run to their end, now
+   stop after 1 minute instead of 5, which frees about 50 minutes of core
+   time for the other runs.
+
 7. Model, logic and flow
 ========================
 
