@@ -589,8 +589,9 @@ LVS refuses.
    settling transients side by side, three for each configuration, beside
    the power, start-up and count benches, with the load near 15 on 8 cores.
    The dsm settling runs at tt and slow reached the bench's 40-minute limit
-   and were stopped, so the run would have ended SIGNOFF FAIL; it was ended
-   by hand after 41 minutes, and no other figure of it is used. The
+   and were stopped, so the run would have ended SIGNOFF FAIL; the whole
+   run was then stopped after 41 minutes, and no other figure of it is
+   used. The
    integrator's own configuration gives the same deck 90 minutes, and
    ``signoff/dsm.toml`` now does too. Start-up and power get 60 and 90
    minutes, and the count benches, which CI cannot run to their end, now
