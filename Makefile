@@ -69,15 +69,17 @@ ekv:
 
 # datasheet tables and plots from the sign-off runs, doc/datasheet_tables.rst
 # and doc/plots; figures the runs lack come from doc/datasheet_baseline.toml
+# (RUN_NOTE names the runs, for example the commit of a CI run)
 RUN        ?= build/signoff/dsm
 RUN_OTA1   ?= build/signoff/ota1
 RUN_INTEG1 ?= build/signoff/integ1
+RUN_NOTE   ?=
 datasheet:
 	$(PYTHON) tools/op_points.py --corner tt --out build/op
 	$(PYTHON) tools/datasheet.py --baseline doc/datasheet_baseline.toml --devices build/op/tt/devices.csv \
-	  --run dsm $(RUN) "signoff run signoff/dsm.toml" \
-	  --run ota1 $(RUN_OTA1) "signoff run signoff/ota1.toml" \
-	  --run integ1 $(RUN_INTEG1) "signoff run signoff/integ1.toml"
+	  --run dsm $(RUN) "$(RUN_NOTE)signoff run signoff/dsm.toml" \
+	  --run ota1 $(RUN_OTA1) "$(RUN_NOTE)signoff run signoff/ota1.toml" \
+	  --run integ1 $(RUN_INTEG1) "$(RUN_NOTE)signoff run signoff/integ1.toml"
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_high,ff_passives_wcs,ss_passives_bcs
