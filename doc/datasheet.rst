@@ -121,9 +121,8 @@ marked model comes from the real-number model with block parameters
 simulated at the same corner, and its noise is an estimate from ``.noise``
 and kT/C. Schematic figures include estimated wire loads. A figure marked
 extracted comes from Magic's capacitive extraction of the drawn cell named,
-with every other block on its schematic. Since the drawn cells entered the
-main configuration, its gain, offset, mismatch and settling rows simulate the
-extraction, while the CI run of commit 9e79b15 still simulated the schematic.
+with every other block on its schematic. The main configuration's gain,
+offset, mismatch and settling rows simulate the extraction.
 
 .. include:: datasheet_tables.rst
    :start-after: .. results-start
@@ -136,16 +135,13 @@ extraction, while the CI run of commit 9e79b15 still simulated the schematic.
    :start-after: .. runs-start
    :end-before: .. runs-end
 
-The figures of ``CI 9e79b15`` and ``make core`` are those of the README's
-results table. The whole-core count runs (test count, TEST_PASS, convert,
-transfer and agreement) take 75 to 110 minutes each and are not measured in
-CI. Their figures come from ``make core`` on the schematic, on circuits that
-differ from the present one in the ways the README lists.
-
-``signoff sim`` with ``--corner tt`` runs the mismatch row of OTA1's gain at
-the tt process with the row's own supply and temperatures (1.08 V, -40 and
-85 °C). That figure is shown in parentheses in the tt column, because the
-row is judged at the slow corner.
+Runs R1 to R3 are the three configurations of one clean-clone CI run. The
+whole-core count runs (test count, TEST_PASS, convert, transfer and
+agreement) take 75 to 110 minutes each on the schematic and are not
+measured in CI. Their figures come from ``make core`` on the schematic, on
+circuits that differ from the present one in the ways the README lists; the
+test-mode run at tt was repeated on the extracted integrator with the same
+count.
 
 5.2 Open items
 --------------

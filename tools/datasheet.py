@@ -420,14 +420,43 @@ def device_section(rows):
 # ----------------------------------------------------------------------------
 # GBW
 # ----------------------------------------------------------------------------
-def compensation_capacitance(ota, corner_section="cap_typ"):
+def compensation_capacitance(ota, folder, corner_section="cap_typ"):
+    """OTA's Miller capacitor (xccp), simulated as cap_cmim at typical."""
     library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
                            "models", "cornerCAP.lib")
-    carea = model_bench.cmim_area_density(f".lib {library} {corner_section}")
-    capacitors = model_bench.netlist_capacitors(os.path.join(ROOT, "spice", f"{ota}.spice"), carea)
-    if "xccp" not in capacitors:
-        raise DatasheetError(f"spice/{ota}.spice: no compensation capacitor xccp")
-    return capacitors["xccp"]
+    path = os.path.join(ROOT, "spice", f"{ota}.spice")
+    with open(path) as handle:
+        lines = [line for line in handle if line.split()[:1] == ["xccp"]]
+    if len(lines) != 1:
+        raise DatasheetError(f"spice/{ota}.spice: no single compensation capacitor xccp")
+    try:
+        geometry = model_bench.cmim_geometry(lines[0])
+    except model_bench.BenchError as error:
+        raise DatasheetError(str(error))
+
+    # the deck runs on a header of the typical capacitor section alone
+    folder = os.path.abspath(os.path.join(folder, f"cc_{ota}"))
+    os.makedirs(folder, exist_ok=True)
+    header, netlist = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
+    with open(header, "w") as handle:
+        handle.write(f".lib {library} {corner_section}\n")
+    with open(netlist, "w") as handle:
+        handle.write("* no cells\n")
+    saved = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
+    os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist)
+    try:
+        corner = {"name": corner_section, "dir": model_bench.Path(folder)}
+        jobs = model_bench.cmim_jobs(corner, {"cc": [geometry]})
+        results = model_bench.run_all(jobs, at_once=1, strict=True)
+        return model_bench.cmim_values(results, {"cc": [geometry]})["cc"]
+    except (model_bench.BenchError, model_bench.RunError) as error:
+        raise DatasheetError(f"{ota}: compensation capacitor: {error}")
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
 
 
 def predicted_gbw(table, pair, cc):
@@ -441,7 +470,7 @@ def gbw_rows(devices, table, runs):
         pairs = [d for d in devices if d["subckt"] == f"{ota}_core" and "pair" in d["note"]]
         if len(pairs) != 2:
             raise DatasheetError(f"{ota}: expected two pair devices, found {len(pairs)}")
-        cc = compensation_capacitance(ota)
+        cc = compensation_capacitance(ota, os.path.join(ROOT, "build", "datasheet"))
         prediction = predicted_gbw(table, pairs[0], cc)
         simulated = []
         run, path = find_output(runs, "model", "command.log")
@@ -739,7 +768,7 @@ def write_plots(folder, runs, figures):
     os.makedirs(folder, exist_ok=True)
     made = {}
 
-    run, bits = find_output(runs, "model", "sndr_bits.txt")
+    run, bits = find_output(runs, "model", os.path.join("model", "sndr_bits.txt"))
     if not bits:
         raise DatasheetError("no run holds the model bench's sndr_bits.txt")
     figure = figures.get(("dsm", "sndr", "tt"))

@@ -30,49 +30,51 @@ common-centroid capacitor array, is drawn by klayout.db scripts.
 
 ## 2 Results
 
-The table below gives every row of the specification. Figures marked CI
-come from the clean-clone CI run of commit 9e79b15 (`.ci/run`, 2026-12-26).
-The whole-core count runs do not fit in CI (section 4), so their figures
-come from `make core` runs of 2026-12-25 on commits c226d8f and 46e1ebf,
-whose circuit differs from the present one in the CMFB phase of design
-notes 5.11 and in OTA2's load bias and CMFB of design notes 5.12. On commit
-4032be2, with the first of those changes, the test-mode and convert runs
-were repeated at tt, slow and fast and the agreement run at tt and slow,
-with the same figures (160 with TEST_PASS high, and a difference of 1); the
-transfer run and the agreement run at fast were not repeated. After the
-OTA2 change (commit 33af8c7, 2026-12-26) `signoff sim bench/core.toml
-testmode convert` gave 160 with TEST_PASS high in both benches at tt, slow
-and fast; the transfer and agreement runs have not been repeated on it. Transistor figures come from the
-schematic with estimated wire loads, except the two rows marked extracted,
-which `signoff/ota1.toml` and `signoff/integ1.toml` judge on the drawn
-cells in the same CI run. SNDR comes from the real-number model
-with block parameters simulated at the same corner, and its noise is an
-estimate from .noise and kT/C. Rows that are not met in CI stand in
-`signoff/pending` with their reasons.
+The table below gives every row of the specification. It is the summary
+of the datasheet (`doc/datasheet.rst`, section 5) and names the same runs.
+Figures marked CI come from the clean-clone CI run of commit e8cc9a0
+(`.ci/run`, 2026-12-26), whose three configurations ended SIGNOFF OPEN
+(`dsm`) and SIGNOFF PASS (`ota1`, `integ1`). The whole-core count runs do
+not fit in CI (section 4), so their figures come from `make core` runs of
+2026-12-25 on commits c226d8f and 46e1ebf, whose circuit differs from the
+present one in the CMFB phase of design notes 5.11 and in OTA2's load bias
+and CMFB of design notes 5.12. On commit 4032be2, with the first of those
+changes, the test-mode and convert runs were repeated at tt, slow and fast
+and the agreement run at tt and slow, with the same figures (160 with
+TEST_PASS high, and a difference of 1); the transfer run and the agreement
+run at fast were not repeated. After the OTA2 change (commit 33af8c7,
+2026-12-26) `signoff sim bench/core.toml testmode convert` gave 160 with
+TEST_PASS high in both benches at tt, slow and fast, and on commit 736bcc2,
+with the extracted integ1, the test-mode run at tt gave 160 with TEST_PASS
+high again; the transfer and agreement runs have not been repeated since.
+Rows marked extracted simulate Magic's capacitive extraction of the drawn
+cell with every other block on its schematic; the other transistor figures
+come from the schematic with estimated wire loads. SNDR comes from the
+real-number model with block parameters simulated at the same corner, and
+its noise is an estimate from .noise and kT/C. Rows that are not met in CI
+stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 4 kHz (dB) | >= 80 | 87.03 | 88.59 | 86.13 | model | CI | met (stretch 86 met) |
-| Test count (counts) | 154 to 166 | 160 | 160 | 160 | schematic | make core | pending, not measured in CI |
-| TEST_PASS | 1 | 1 | 1 | 1 | schematic | make core | pending, not measured in CI |
+| SNDR, -6 dBFS, 4 kHz (dB) | >= 80 | 87.03 | 88.47 | 86.17 | model | CI | met (stretch 86 met) |
+| Test count (counts) | 154 to 166 | 160 | 160 | 160 | schematic (tt also extracted integ1) | make core | pending, not measured in CI |
+| TEST_PASS | 1 | 1 | 1 | 1 | schematic (tt also extracted integ1) | make core | pending, not measured in CI |
 | Convert, +0.25 FS (counts) | 154 to 166 | 160 | 160 | 160 | schematic | make core | pending, not measured in CI |
 | Transfer, largest error (counts) | <= 6 | 0 | | | schematic | make core | pending, not measured in CI |
-| OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.14 | schematic | CI | met |
-| OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.14 | extracted ota1 | CI | met |
-| OTA1 gain, 60 mismatch samples (dB) | >= 50 | | 60.95 (worst) | | schematic | CI | met |
-| OTA1 offset sigma, 30 samples (mV) | <= 3 | 0.385 | | | schematic | CI | met |
-| Settling to 0.1 % (ns) | <= 160 | 91.5 | 131.1 | 89.2 | schematic | CI | met |
-| Settling to 0.1 % (ns) | <= 160 | 111.9 | 129.9 | 117.0 | extracted integ1 | CI | met |
+| OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.14 | extracted ota1 | CI (dsm and ota1) | met |
+| OTA1 gain, 60 mismatch samples (dB) | >= 50 | | 60.96 (worst) | | extracted ota1 | CI | met |
+| OTA1 offset sigma, 30 samples (mV) | <= 3 | 0.526 | | | extracted ota1 | CI | met |
+| Settling to 0.1 % (ns) | <= 160 | 111.9 | 129.9 | 117.0 | extracted integ1 | CI (dsm and integ1) | met |
 | Power (uW) | <= 600 | 311.4 | | | schematic | CI | met |
 | OTA1 phase margin (deg) | >= 60 | 74.6 | 85.2 | 66.2 | schematic | CI | met |
 | OTA1 CM phase margin (deg) | >= 45 | 64.0 | 69.4 | 58.3 | schematic | CI | met |
-| OTA2 phase margin (deg) | >= 60 | 90.0 | 98.5 | 84.0 | schematic | CI | met |
+| OTA2 phase margin (deg) | >= 60 | 90.0 | 98.6 | 84.0 | schematic | CI | met |
 | OTA2 CM phase margin (deg) | >= 45 | 60.0 | 66.2 | 53.8 | schematic | CI | met |
 | Start-up (us) | <= 24 | 13.9 | 13.9 | 13.4 | schematic | CI | met |
 | Model against transistors (counts) | <= 3 | 1 | 1 | 1 | model and schematic | make core | pending, not measured in CI |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | Icarus | CI | met |
-| Flow: violations, setup and hold slack (ns) | 0, >= 0 | 0; slow 193.04 and 0.423; fast 193.56 and 0.150 | | | OpenROAD | CI | met |
-| Model OTA1 gain (dB), own row | >= 55 | 61.98 | 63.12 | 60.13 | schematic | CI | met |
+| Flow: violations, setup and hold slack (ns), 5 % derate | 0, >= 0 | 0; slow 193.04 and 0.423; fast 193.56 and 0.150 | | | OpenROAD | CI | met |
+| Model OTA1 gain (dB), own row | >= 55 | 61.98 | 63.12 | 60.13 | model | CI | met |
 | Power-down current (uA), own row | <= 1 | 0.062 | 0.042 | 0.539 | schematic | CI | met |
 
 The transfer levels of -0.75, -0.5, +0.5 and +0.75 FS counted 32, 64, 192
@@ -80,7 +82,9 @@ and 224, exactly 128(1 + x), and the model counted 159 against the
 transistors' 160 at every corner. In the start-up runs both rail starts
 are ready after 13.4 to 13.9 us, with both output common modes within
 5.9 mV of VCMO (design notes 5.12). All four planted faults were caught in
-the same CI run.
+the same CI run. On the schematic, the previous CI run (commit 9e79b15)
+gave an offset sigma of 0.385 mV and settling of 91.5, 131.1 and 89.2 ns;
+design notes 6.13 and 6.14 compare the two.
 
 ## 3 Layout
 
@@ -99,7 +103,7 @@ is never committed, and `doc/integ1_layout.png` shows the result
 and `integ1` on their own, each with one row at tt, slow and fast: OTA1's
 gain at ±0.3 V on `bench/ota1_dc.sp` and the first integrator's settling
 on `bench/settling.sp`, both simulated on Magic's extraction. In the
-CI run of commit 9e79b15 both ended SIGNOFF PASS with zero DRC errors and
+CI runs of commits 9e79b15 and e8cc9a0 both ended SIGNOFF PASS with zero DRC errors and
 LVS matched (82 devices in ota1, 277 in integ1, against the schematics that
 `make schem` copies without their estimated wire-load capacitors, which LVS
 refuses). The extraction puts about 385 fF on each virtual ground and
@@ -150,16 +154,16 @@ minutes on the schematic). The other targets are listed below.
 | `make ekv` | the EKV characterisation table `doc/ekv_tt.csv` |
 | `make datasheet` | the datasheet's tables and curves (`doc/datasheet_tables.rst`, `doc/plots/`) from the sign-off run folders under `build/signoff/` and the operating points of `tools/op_points.py` |
 
-The clean-clone run of `.ci/run` on commit 9e79b15 (CI=true, empty HOME,
-8 cores) took 2,765 s and ended SIGNOFF OPEN for `dsm` and SIGNOFF PASS for
-`integ1` and `ota1`. It is over the 30 minutes that CI aims at because of
-three benches: `power` at tt, whose transient runs the 64-clock hold and 64
-more cycles of the whole core (42 minutes, the longest single run), the
-extracted settling runs of `integ1` (36 minutes each, three side by side),
-and the start-up bench's two 33 us runs a corner (about 29 minutes). The
-count benches stop at their 5-minute limit. A scratch trial was running
-beside this CI run for its first 20 minutes, so the times are those of a
-loaded machine.
+The clean-clone run of `.ci/run` on commit e8cc9a0 (CI=true, empty HOME,
+8 cores, 2026-12-26) took 3,276 s and ended SIGNOFF OPEN for `dsm` and
+SIGNOFF PASS for `integ1` and `ota1`, with 110 tests passed and all four
+planted faults caught. It is over the 30 minutes that CI aims at because of
+three groups of runs that share the 8 cores (a load near 15): `power` at tt,
+whose transient runs the 64-clock hold and 64 more cycles of the whole core
+(47 minutes, the longest single run), the six extracted settling runs, three
+for `dsm` and three for `integ1` (41 minutes each, side by side), and the
+start-up bench's two 33 us runs a corner (27 minutes). The count benches
+stop after their 1-minute limit, which signoff's patience stretches to 3.
 
 ## 5 Files
 
