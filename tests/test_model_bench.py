@@ -80,7 +80,7 @@ def test_cmim_geometry():
 
 
 def test_loop_capacitors_found_by_kind():
-    # integ2 has a switch gate and a capacitor both named xcdp
+    # each capacitor is picked by name and kind
     geometries, wires = bench.capacitor_instances()
     assert geometries["cdac2"] == [(pytest.approx(9.12e-6), pytest.approx(9.12e-6), 1)]
     assert [g[2] for g in geometries["cs1"]] == [5, 1]

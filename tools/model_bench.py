@@ -130,8 +130,8 @@ def cmim_geometry(line):
     return instance_geometry(*elements[0], line.strip())
 
 
-# spice/integ2.spice names both a switch gate and a capacitor xcdp, so an
-# element is found by its name and its kind.
+# An element is found by its name and its kind, so that a gate and a
+# capacitor of one name cannot be taken for each other.
 def find(cell, elements, name, model):
     """The one element of that name on that model, or a plain capacitor for None."""
     def matches(fields):
