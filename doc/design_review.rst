@@ -229,7 +229,8 @@ design notes (section 5) give the figures of each repair.
        truncation test, options that ngspice overrides and the trapezoidal
        method were tried (design notes 5.9 and 5.10) and none gives the
        factor of four that thirteen count runs need. Those benches stop at
-       5 minutes in CI and are listed in ``signoff/pending``, and
+       1 minute in CI (design notes 6.15) and are listed in
+       ``signoff/pending``, and
        ``make core`` runs them to the end.
      - The CI wall time and the longest run, and the ``make core``
        figures, in the README.
