@@ -164,6 +164,9 @@ whose transient runs the 64-clock hold and 64 more cycles of the whole core
 for `dsm` and three for `integ1` (41 minutes each, side by side), and the
 start-up bench's two 33 us runs a corner (27 minutes). The count benches
 stop after their 1-minute limit, which signoff's patience stretches to 3.
+A second clean-clone run on commit 5fd89e9, whose changes after e8cc9a0
+touch only documents, comments and the datasheet generator, took 2,978 s
+with the same verdicts and figures.
 
 ## 5 Files
 
