@@ -404,7 +404,7 @@ def run_model(folder, testbench, parameters):
     (folder / "model_params.svh").write_text(parameters)
     name = Path(testbench).stem
     binary = folder / f"{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", name, "-I", str(folder), "-o", str(binary),
+    build = subprocess.run(["iverilog", "-g2012", "-s", name, "-I", str(folder), "-I", str(RTL / "tb"), "-o", str(binary),
                             str(RTL / "dsm_model.sv"), str(RTL / "dsm_test.sv"), str(testbench)],
                            capture_output=True, text=True)
     (folder / f"{name}.build.log").write_text(build.stdout + build.stderr)
