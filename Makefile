@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dsm.toml
 export TMPDIR := /tmp
 
-.PHONY: all rtl schem layout rules sim check test signoff ekv datasheet crossings core clean
+.PHONY: all rtl schem layout rules sim check test signoff ekv datasheet crossings core pinseq clean
 
 all: rtl layout
 
@@ -88,10 +88,16 @@ crossings: rtl
 	$(SIGNOFF) sim bench/crossings.toml clkgen swboot switches comparator bias dividers ota1_dc \
 	  ota1_devices ota1_loop ota2_loop powerdown model --corner $(CROSSINGS) --out build/crossings -j 2 | tee build/crossings.log
 
-# whole-core count runs to their end, outside CI (hours of one core each)
-core: rtl
+# whole-core count runs at every corner, the test mode also on the extracted
+# integ1, and power on the extracted integ1, outside CI
+core: rtl layout
 	mkdir -p build
-	$(SIGNOFF) sim bench/core.toml testmode convert transfer agreement power --out build/core -j 8 | tee build/core.log
+	$(SIGNOFF) sim bench/core.toml testmode testmode_extracted convert transfer power --out build/core -j 8 | tee build/core.log
+
+# test-mode runs over pin sequences and clock duty at the slow corner
+pinseq: rtl
+	mkdir -p build
+	$(SIGNOFF) sim bench/pinseq.toml pinseq --corner slow --out build/pinseq | tee build/pinseq.log
 
 clean:
 	rm -rf build

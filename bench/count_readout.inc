@@ -5,6 +5,7 @@
 .csparam t_end = {t_stop}
 .csparam vsup = {vdd}
 .csparam fclk_v = {fclk}
+.csparam need_window = {need_window}
 .tran 5n {t_stop} uic
 .control
 set num_threads=1
@@ -21,11 +22,21 @@ if t_last lt t_end - 1n
   echo "transient ended at $&t_last s, before $&t_end s"
   quit 1
 end
+* A run that need not close its window (need_window = 0) prints only that.
+let release = t_end
+let closed = 0
 meas tran release when v(int_rst)=$&half fall=last > /dev/null
 let t_close = release + 258/fclk_v
-if t_close gt t_read
-  echo "count window closes at $&t_close s, after the read-back"
-  quit 1
+if t_close lt t_read
+  let closed = 1
+end
+echo "window_closed = $&closed"
+if closed eq 0
+  if need_window gt 0
+    echo "count window closes at $&t_close s, after the read-back"
+    quit 1
+  end
+  quit 0
 end
 let count_out = 0
 let weight = 256

@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------------
 * The deck that includes this sets t_pd (PD falls), t_rst (RST_N low),
 * t_rel (RST_N high), t_ten (TEST_EN rises, 0 for never), vdiff (normal
-* input, differential), t_ramp (supply ramp) and t_stop, and gives the
-* model dsm_logic (the compiled dsm_test) by its absolute path.
+* input, differential), t_ramp (supply ramp), duty (clock high time over
+* the period) and t_stop, and gives the model dsm_logic (the compiled
+* dsm_test) by its absolute path.
 
 .include ../spice/ota1.spice
 .include ../spice/ota2.spice
@@ -25,8 +26,8 @@ rrs   vrefs vref  50
 ibs   vdd   ibias {ibias}
 rbs   vdd   ibias 1meg
 
-* clock, 50 % duty, 1 ns edges, through 50 Ohm
-vck   cks   0     pulse(0 {vdd} {tper/2} 1n 1n {tper/2-1n} {tper})
+* clock, 1 ns edges, through 50 Ohm
+vck   cks   0     pulse(0 {vdd} {tper*(1-duty)} 1n 1n {tper*duty-1n} {tper})
 rck   cks   clk   50
 
 * control pins

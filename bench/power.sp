@@ -2,16 +2,18 @@
 * power.sp  Supply and reference power while converting
 * ----------------------------------------------------------------------------
 * P = VDD*(I_VDD + IBIAS) + VREF*I_VREF, averaged over 64 cycles after the
-* hold ends. The bench current source hangs from vdd, so -i(vdd) already
+* hold ends, which is 132 clocks after the RST_N release; the run ends two
+* clocks later. The bench current source hangs from vdd, so -i(vdd) already
 * holds IBIAS.
 
-.param t_pd   = 2u
-.param t_rst  = 3u
-.param t_rel  = 5u
+.param t_pd   = 1.2u
+.param t_rst  = 1.4u
+.param t_rel  = 2.4u
 .param t_ten  = 0
 .param vdiff  = 0
 .param t_ramp = 1u
-.param t_stop = 72u
+.param duty   = 0.5
+.param t_stop = {t_rel + 134/fclk}
 .model dsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm_test"]
 .include $ROOT/bench/dsm_top.inc
 

@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
 * settling.sp  First-integrator settling for the largest step
 * ----------------------------------------------------------------------------
-* The integrators start under reset with their clocks running. After the
+* The integrators start under reset with their clocks running, for ncyc
+* cycles (18.4 us after PD falls, where the start-up bench is ready within
+* 14 us at every corner). After the
 * release five cycles of zero input with the decision alternating 1, 0, 1,
 * 0, 1 let OTA1 recover from reset and leave y1 at -0.1 V, and the sixth
 * cycle, +FS with bit = 0, steps it by 2*a1*FS = +0.2 V, the largest step.
@@ -27,7 +29,7 @@
 .include $ROOT/spice/testdiv.spice
 
 .param tper   = {1/fclk}
-.param ncyc   = 64
+.param ncyc   = 40
 .param t_rel  = {(ncyc + 0.25)*tper}
 .param t_u    = {(ncyc + 5.25)*tper}
 .param t_b1   = {(ncyc + 1.75)*tper}

@@ -14,6 +14,7 @@
 .param t_ten  = 0
 .param vdiff  = 0
 .param t_ramp = 1n
+.param duty   = 0.5
 .param t_stop = 33u
 .model dsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm_test"]
 .include $ROOT/bench/dsm_top.inc

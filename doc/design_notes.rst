@@ -671,3 +671,17 @@ LVS refuses.
    them, 163 of the 239 devices are within 10 % of the predicted gm/ID at tt,
    and the other 76 are 0.13 um devices at IC above 10, beyond the range in
    which the long-channel expression holds.
+
+8. Whole-core runs
+==================
+
+8.1 Count runs longer than their window
+   The count decks let PD fall at 2 us and held RST_N low from 3 to 5 us,
+   and stopped at 170 us, although the count is latched 324 clocks after
+   the RST_N release (2 clocks to synchronise, 64 of hold, 2 to arm and 256
+   counted). PD now falls at 1.2 us, once the 1 us supply ramp is up,
+   RST_N is low for two clocks from 1.4 us, and every count run stops two
+   clocks after its count is latched, at 161.6 us, 5 % shorter. The power
+   deck stops two clocks after its 64-cycle window, at 67.8 us instead of
+   72 us.
+

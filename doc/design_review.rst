@@ -62,8 +62,8 @@ it. Benches are named as in ``signoff/dsm.toml``.
      - Raising TEST_EN after the RST_N pulse counted the wrong mode.
      - serious
      - A change of the retimed TEST_EN restarts a 32-clock hold.
-     - ``testmode`` raises TEST_EN after the pulse at every corner;
-       ``logic`` checks the hold.
+     - ``logic`` checks the hold; the pin-sequence bench (``make pinseq``)
+       raises TEST_EN after the pulse at slow on transistors.
    * - R7
      - Two RST_N synchronisers could release the integrators and the count
        window a cycle apart.
@@ -210,7 +210,7 @@ design notes (section 5) give the figures of each repair.
      - minor
      - No figure is printed unless the transient reached its end and the
        window closed before the read-back.
-     - ``testmode``, ``convert``, ``agreement``, ``transfer``.
+     - ``testmode``, ``convert``, ``transfer``, ``pinseq``.
    * - C9
      - The power bench ran as a command bench because of a heap error
        seen only under signoff.
@@ -221,16 +221,93 @@ design notes (section 5) give the figures of each repair.
    * - C10
      - CI time with every core run going through.
      - serious
-     - Start-up stops 8 us past its limit, the agreement run uses the
-       production order (TEST_EN before the RST_N pulse) so it is not the
-       test-mode run again, and benches save only the vectors they read.
-       A count run takes about 100 minutes of one core with trtol = 1,
-       which ngspice imposes wherever d_cosim is in a deck. A looser
-       truncation test, options that ngspice overrides and the trapezoidal
-       method were tried (design notes 5.9 and 5.10) and none gives the
-       factor of four that thirteen count runs need. Those benches stop at
-       1 minute in CI (design notes 6.15) and are listed in
-       ``signoff/pending``, and
-       ``make core`` runs them to the end.
-     - The CI wall time and the longest run, and the ``make core``
-       figures, in the README.
+     - Start-up stops 8 us past its limit and benches save only the vectors
+       they read. The agreement figure now comes from the test-mode run,
+       and the count runs end two clocks after the count is latched. A
+       count run still takes about an hour of one core at tt and about 100
+       minutes at slow, because every faster setting tried stopped at some
+       corner (design notes 8.3).
+     - The bench table and the CI wall time in the README, and finding D1.
+
+4. Findings of the review of the corners and the drawn integrator
+==================================================================
+
+The landed project was reviewed again after the corners, the drawn first
+integrator and the model were in. Its findings are numbered D1 to D9. D1,
+D2, D3 and D5 concern the whole-core runs and are answered in design notes
+section 8. D4 and D6 to D9 concern the block rows, OTA2's bias and the
+comments, and are not yet answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - No whole-core count row is measured in CI. One count run takes 75
+       to 139 minutes of one core, and thirteen were due.
+     - blocker
+     - One test-mode run gives the test count, TEST_PASS and the agreement,
+       and the runs end two clocks after the count is latched (5 %
+       shorter). Three attempts at a faster setting (looser truncation,
+       wire loads on every node, step guards) each stopped at some corner
+       (design notes 8.3), so the present setting stays, and one count run
+       still takes about an hour of one core at tt on a quiet machine and
+       100 minutes or more beside CI's other runs. The count rows are not
+       measured in CI: they are ``make core`` runs and stay in
+       ``signoff/pending`` with their figures. Unresolved.
+     - ``make core``; the bench table in the README.
+   * - D2
+     - At slow with the CI's setting, test mode after a 20 ns RST_N pulse
+       stopped at 13.2 us and test mode with a 45 % clock duty at 27.3 us.
+     - serious
+     - XXX
+     - ``make pinseq`` (``bench/pinseq.toml``): eight pin sequences and
+       clock duties at slow, design notes 8.2.
+   * - D3
+     - The test-mode bench raised TEST_EN after the RST_N pulse, while the
+       test-count row names the tester order.
+     - minor
+     - The test-mode bench runs the tester order, runs the model from the
+       same reset edge and prints the count, TEST_PASS and the count
+       difference; the agreement bench is gone. TEST_EN raised after the
+       pulse stays in the logic bench and the pin-sequence bench.
+     - ``testmode`` (rows test_count, test_pass and agreement), ``logic``.
+   * - D4
+     - The power deck's 'tool:' row had not been rechecked on the full
+       deck.
+     - minor
+     - Not yet answered; the power bench stays a command bench and the row
+       stays in ``signoff/pending``.
+     - ``power``.
+   * - D5
+     - The settling bench spent 64 of its 70 cycles in reset.
+     - minor
+     - The reset hold is 40 cycles, 18.4 us after PD falls, where the
+       start-up bench is ready within 14 us at every corner.
+     - ``settling`` at tt, slow and fast in both configurations; design
+       notes 8.4.
+   * - D6
+     - The first integrator kicks the wrong way at the start of phi2.
+     - minor
+     - Not yet answered.
+     - ``settling``.
+   * - D7
+     - Many block figures are printed and judged by no row.
+     - serious
+     - Not yet answered.
+     - None yet.
+   * - D8
+     - OTA2's bias is 2.07 to 2.97 uA where 2.5 uA is designed.
+     - moderate
+     - Not yet answered.
+     - None yet.
+   * - D9
+     - Comments that contradict their devices.
+     - minor
+     - Not yet answered.
+     - None yet.

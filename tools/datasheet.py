@@ -183,8 +183,8 @@ def source_of(spec, netlist, extracted=()):
         return "logic (Icarus)"
     if bench == "flow":
         return "flow (OpenROAD)"
-    if bench == "agreement":
-        return "model and schematic"
+    if spec["name"] == "agreement":
+        return "model and " + (", ".join(f"extracted {cell}" for cell in extracted) or netlist)
     if extracted:
         return "extracted " + ", ".join(extracted)
     return netlist

@@ -28,12 +28,22 @@ LOGIC = os.path.join(ROOT, "build", "rtl", "dsm_test")
 LOGIC_ARG = "$ROOT/build/rtl/dsm_test"
 
 
+# PD falls, and RST_N is low for two clocks, once the supply is up.
+PIN_TIMES = {"t_pd": "1.2u", "t_rst": "1.4u", "t_rel": "2.4u"}
+
+# The count is latched 324 clocks after the RST_N release (2 to synchronise,
+# 64 of hold, 2 to arm, 256 counted), and a count run ends two clocks later.
+COUNT_CLOCKS = 326
+
+
 def count_deck(title, params):
-    """A count-bench deck on signoff's header and cells, as bench/testmode.sp is."""
+    """A count-bench deck on signoff's header and cells, as bench/convert.sp is."""
     lines = [title,
              f".include {signoff_env('SIGNOFF_HEADER')}",
              f".include {signoff_env('SIGNOFF_NETLIST')}"]
-    lines += [f".param {name} = {value}" for name, value in dict({"t_ramp": "1u"}, **params).items()]
+    values = dict({"t_ramp": "1u", "duty": "0.5", "need_window": "1"}, **params)
+    values.setdefault("t_stop", f"{{t_rel + {COUNT_CLOCKS}/fclk}}")
+    lines += [f".param {name} = {value}" for name, value in values.items()]
     lines += ['.model dsm_logic d_cosim simulation="ivlng" sim_args=["./dsm_test"]',
               expand(f".include {ROOT}/bench/dsm_top.inc", ROOT, netlist_cells()),
               f".include {ROOT}/bench/count_readout.inc",
@@ -249,11 +259,13 @@ def log_error(folder):
     return None
 
 
-def run_all(jobs, at_once=None, strict=False):
+def run_all(jobs, at_once=None, strict=False, failures=None):
     """Run {name: (folder, deck)} side by side and return {name: figures}.
 
     at_once caps the number of ngspice processes; strict also fails a run
-    whose log reports an error, since ngspice can exit 0 after one.
+    whose log reports an error, since ngspice can exit 0 after one. Where a
+    list is given as failures, failed runs are added to it and left out of
+    the result instead of raising.
     """
     pending = list(jobs.items())
     limit = at_once or len(pending) or 1
@@ -280,6 +292,8 @@ def run_all(jobs, at_once=None, strict=False):
             failed.append(f"{name} ({error}, see {folder}/run.log)")
             continue
         results[name] = figures(folder)
-    if failed:
+    if failed and failures is None:
         raise RunError("ngspice failed: " + ", ".join(failed))
+    if failed:
+        failures.extend(failed)
     return results

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spice_run import RunError, count_deck, run_all, signoff_env  # noqa: E402
+from spice_run import PIN_TIMES, RunError, count_deck, run_all, signoff_env  # noqa: E402
 
 LEVELS = [-0.75, -0.5, 0.5, 0.75]
 WINDOW = 256
@@ -22,8 +22,7 @@ def main():
     full_scale = 5.0 / 6.0 * vref
     jobs = {}
     for x in LEVELS:
-        params = {"t_pd": "2u", "t_rst": "3u", "t_rel": "5u", "t_ten": "0",
-                  "vdiff": f"{x * full_scale:.6f}", "t_stop": "170u"}
+        params = dict(PIN_TIMES, t_ten="0", vdiff=f"{x * full_scale:.6f}")
         jobs[x] = (os.path.join(folder, level_name(x)),
                    count_deck(f"transfer level {x:+.2f} FS", params))
     results = run_all(jobs)
