@@ -1,13 +1,13 @@
 * ----------------------------------------------------------------------------
 * settling.sp  First-integrator settling for the largest step
 * ----------------------------------------------------------------------------
-* The integrators start under reset with their clocks running, for ncyc
-* cycles (18.4 us after PD falls, where the start-up bench is ready within
-* 14 us at every corner). After the
-* release five cycles of zero input with the decision alternating 1, 0, 1,
-* 0, 1 let OTA1 recover from reset and leave y1 at -0.1 V, and the sixth
-* cycle, +FS with bit = 0, steps it by 2*a1*FS = +0.2 V, the largest step.
-* tools/measure.py times that last phi2. integ2 is the load.
+* The integrators start under reset with their clocks running for ncyc
+* cycles, 18.4 us after PD falls, where the start-up bench finds them ready
+* within 14 us at every corner. After the release five cycles of zero input
+* with the decision alternating 1, 0, 1, 0, 1 let OTA1 recover from reset
+* and leave y1 at -0.1 V, and the sixth cycle, +FS with bit = 0, steps it
+* by 2*a1*FS = +0.2 V, the largest step. tools/measure.py times that last
+* phi2. integ2 is the load.
 *
 * signoff drops the copy of every block that a configuration lists as a cell,
 * so the same deck runs on the schematics here and on the drawn integ1 in

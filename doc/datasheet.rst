@@ -137,11 +137,10 @@ offset, mismatch and settling rows simulate the extraction.
 
 Runs R1 to R3 are the three configurations of one clean-clone CI run. The
 whole-core count runs (test count, TEST_PASS, convert, transfer and
-agreement) take 75 to 110 minutes each on the schematic and are not
-measured in CI. Their figures come from ``make core`` on the schematic, on
-circuits that differ from the present one in the ways the README lists; the
-test-mode run at tt was repeated on the extracted integrator with the same
-count.
+agreement) take about an hour of one core at tt and 100 minutes at slow on
+the schematic, and are not measured in CI. Their figures come from ``make
+core`` runs on the schematic, named in the README; the test-mode run at tt
+was repeated on the extracted integrator with the same count.
 
 5.2 Open items
 --------------

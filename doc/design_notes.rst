@@ -685,3 +685,120 @@ LVS refuses.
    deck stops two clocks after its 64-cycle window, at 67.8 us instead of
    72 us.
 
+8.2 Newton trials at the phase edges
+   The review saw two test-mode stimuli stop at slow with the present
+   setting (gear, reltol 1e-4, trtol 1): a 20 ns RST_N pulse at 13.2 us and
+   a 45 % clock duty at 27.3 us. Both were rerun in scratch decks on the
+   schematic at slow with the review's pin times (PD falling at 2 us,
+   RST_N low from 3 us, TEST_EN rising at 6 us) and the diagnostic PSP
+   build of ``../shared/known-here.md``: the 20 ns pulse ran to 16 us and
+   the 45 % duty to 30 us without a stop, and a third run with the 20 ns
+   pulse and TEST_EN before it ran to 30 us. The build printed a few trial
+   iterations past 3 V (8, 58 and 46 over those runs, up to 12 V), every one
+   of them in the boot cell of the negative DAC switch (``xdrn``) of either
+   integrator or in its group gate, which switches in every phi2 of the
+   hold, and none ran away. A stop of the
+   kit's PSP depends on the exact step sequence, so a stimulus that differs
+   by a few nanoseconds can stop or run through; the review's stops were
+   not reproduced, and no circuit change was made for them.
+
+   Under looser settings the build showed where the runs stop. In the
+   scratch runs of section 8.3 every failing time point began 17 to 35 ns
+   after CLK rose (17 ns at fast, 21 ns at tt, 30 to 35 ns at slow), where
+   phi1 and phi1e rise (20.3 ns after CLK at tt), and its first trial
+   already carried the group gates' outputs past the rails: the ``on``
+   nodes of swnand and swinv near 2.1 V and their ``off`` nodes at -2.6
+   to -3.5 V with VDD at 1.08 V. Behind them went the boot cells' gates and
+   plates, the CMFBs' vrefboost lines and the plates of each CMFB's Cr,
+   which float between their switches in the non-overlap time and carry no
+   capacitance to ground in the schematic. In the last iterate of one run
+   at fast Cr's top plate in OTA2's CMFB stood at -1,241 V. The steps that
+   the looser truncation test takes through the tail of a delay tap's RC
+   ramp span the whole switching of the tap's restoring inverter, the
+   phase driver, the group gates and the boot cells' turn-on, and Newton
+   has to cross that chain of regenerative stages in one step.
+
+   The pin-sequence bench (``bench/pinseq.toml``, ``make pinseq``) runs
+   the test input at slow with the present setting from a power-up:
+   RST_N pulses of 20 ns, one clock and eight clocks, TEST_EN before and
+   after the pulse, and PD falling after the RST_N pulse, each 40 us past
+   its last pin event (through the start-up and the 64-clock hold into the
+   window), and clock duties of 45 % and 55 % to the end of their windows.
+   XXX
+
+8.3 Faster count runs: three attempts
+   A count run on the schematic takes 661 s of one core for the first
+   20 us at slow with the present setting (32,910 time points, a scratch
+   run beside seven others on the 8 cores), so about 100 minutes for a
+   whole run, and about an hour at tt. Nine time points in ten fall in two
+   bursts of about 28 ns after the clock edges, at about 0.07 ns a step,
+   which the truncation test sets on the large capacitors (Cint1, Cs1, the
+   VREF decoupling) at reltol 1e-4. Three ways to shorten the runs were
+   tried in 20 us scratch runs of the test mode (PD at 2 us, RST_N low from
+   3 to 5 us, TEST_EN at 2.5 us) with the diagnostic build:
+
+   1. A looser truncation test. reltol 1e-3 with trtol 7 (xtrtol) took half
+      the core time per microsecond but stopped at 5.2 us at slow, 8.6 us
+      at tt and 3.7 us at fast; reltol 1e-4 with trtol 7 stopped at 9.1 us
+      at slow (with the wire loads of attempt 2), reltol 3e-4 with trtol 7
+      at 2.0 us, and reltol 1e-3 with trtol 1 at 5.2 us. Keeping the
+      present setting through the start-up and loosening it at 20 us
+      (ngspice's stop, option and resume) stopped at 23.7 us.
+   2. The same with a wire load on every node: ngspice's cshunt puts a
+      capacitor from every node to ground, and 5 fF, 10 fF and 20 fF were
+      tried with reltol 1e-3 and trtol 7. At fast the run went through the
+      20 us in 230 s (9,383 time points); at slow it stopped at 9.6 us
+      (5 fF) and 13.2 us (10 fF).
+   3. Step guards in the bench. Breakpoints forced every 2 ns in the 32 ns
+      after each clock edge (sixteen pulse sources on unconnected nodes)
+      cost as many time points as they saved: 32,996 against 32,910 at
+      reltol 1e-4, and with reltol 1e-3 the runs stopped at 5.9 us, or at
+      14.4 us with 5 fF on every node, 34 ns after CLK rose, just past the
+      guarded window. A second kind of guard copied each phase, and a tanh
+      of each delay tap's distance from VDD/2, onto a 1 pF capacitor of its
+      own through an ideal source, so that the truncation test shortens
+      the step as a tap nears its inverter's threshold without the order
+      reset that a breakpoint brings. With reltol 1e-3, trtol 7 and 5 fF
+      on every node, the 20 us ran through at tt, slow and fast in 340,
+      329 and 301 s (13,166 time points at slow), half the present core
+      time. Of the fourteen whole runs started with it (test mode and
+      convert at every corner, and the eight pin sequences at slow), three
+      stopped within 5 us of the start: the pin sequence with TEST_EN
+      after the pulse at 1.74 us, the test mode at tt at 4.17 us and the
+      convert deck at slow at 4.90 us.
+
+   No setting faster than the present one ran every deck through, so the
+   present setting stays. None of the count runs fits in CI: on CI's loaded
+   machine the power bench ran at 39 s of one core per simulated
+   microsecond at tt, which puts one count run of 161.6 us near 105
+   minutes. The count benches stop after 1 minute in CI, and ``make core``
+   runs them to the end. The other levers that the review named were not
+   taken in this round: fewer boot cells (switches at a fixed level
+   sharing a boosted line) would change the drawn integ1 and its layout.
+
+8.4 Reset hold of the settling bench
+   The settling bench held the integrators in reset for 64 of its 70
+   cycles. The hold is now 40 cycles, 18.4 us after PD falls, where the
+   start-up bench finds both integrators ready within 14 us at every
+   corner. ``signoff sim signoff/dsm.toml settling --corner slow`` on the
+   extracted integ1 (2026-12-26) gave 129.3 ns, against 129.9 ns with the
+   64-cycle hold in the CI run of commit e8cc9a0, in 29 minutes beside
+   thirteen other runs. XXX (CI figures)
+
+8.5 Test mode in the tester order, with the model
+   The test-mode bench raised TEST_EN after the RST_N pulse, while the
+   test-count row names the tester order, and a separate agreement bench
+   ran the tester order again with the model. The test-mode bench now runs
+   the tester order (PD falls at 1.2 us, TEST_EN rises at 1.3 us, RST_N is
+   low from 1.4 to 2.4 us) and the model's count testbench beside it, which
+   runs the same order through the same ``dsm_test``, so both windows open
+   at the INT_RST release that follows the pulse. It prints the count,
+   TEST_PASS, the model's count and their difference, which the locked
+   agreement row now reads as ``testmode.count_diff``; the agreement bench
+   is gone. TEST_EN raised after the pulse stays in the logic bench (the
+   32-clock hold) and in the pin-sequence bench. ``signoff sim
+   bench/core.toml testmode`` (2026-12-26, circuit and pin times of commit
+   0e2ae93) gave 160 with TEST_PASS high at tt, slow and fast, and the
+   model 159, 160 and 160, a difference of 1, 0 and 0. Each run took 112 to
+   114 minutes with 12 to 16 runs sharing the 8 cores (about 320,000 time
+   points).

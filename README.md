@@ -112,14 +112,13 @@ rises by up to 28 ns at tt and fast (design notes 6.13).
 
 The main configuration `signoff/dsm.toml` gives both cells their layouts
 too (`signoff/parts/drawn_cells.toml`), so its OTA1 gain, offset and mismatch
-rows, its settling row and the whole-core count, transfer and agreement
-benches simulate the extraction. Five benches keep the schematic with the
-estimated wire loads, each for a reason given in the configuration and in
-design notes 6.14: `ota1_devices` and `powerdown` read devices and nodes
-by hierarchical names that the flat extraction renumbers, `ota1_loop`
-breaks OTA1's common-mode loop where the extraction joins it, and `power`
-and `startup` do not end within CI's time on the extracted integrator.
-The
+rows and its settling row simulate the extraction. The other benches that
+hold OTA1 or integ1 keep the schematic with the estimated wire loads, each
+for a reason given in the configuration and in design notes 6.14 and 8.3:
+`ota1_devices` and `powerdown` read devices and nodes by hierarchical names
+that the flat extraction renumbers, `ota1_loop` breaks OTA1's common-mode
+loop where the extraction joins it, and `power`, `startup` and the count
+benches take about 1.7 times as long on the extracted integrator. The
 project's own rule script (`make rules`, `tools/layout_rules.py`) measures
 LU.b and the wide-line spacing rules on the drawn integrator in CI and
 finds no violation.
@@ -141,32 +140,31 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`, which CI prints. `pytest` and `numpy` come from
 PyPI and `.ci/run` installs them.
 
-`make sim` runs one whole-core transient of about 350 clock cycles on the
-extracted first integrator, which took 139 minutes of one core (75 to 110
-minutes on the schematic). The other targets are listed below.
+`make sim` runs one whole-core test-mode transient of about 330 clock
+cycles on the schematic, which takes about an hour of one core on a quiet
+machine. The other targets are listed below.
 
 | Target | What it runs |
 |---|---|
-| `make core` | every count bench to its end at every corner (`bench/core.toml`), thirteen ngspice runs of 75 to 110 minutes each on the schematic; the testmode run at tt on the extracted integ1 took 139 minutes |
+| `make core` | every count bench to its end at every corner (`bench/core.toml`): test mode, convert and transfer on the schematic, the test mode and power on the extracted integ1 |
+| `make pinseq` | the test mode at slow over eight pin sequences and clock duties (`bench/pinseq.toml`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`bench/crossings.toml`), results in `doc/crossings.rst` |
 | `make layout` | the drawn cells, into `build/gds` |
 | `make rules` | the project's LU.b and wide-line spacing script on the drawn integrator |
 | `make ekv` | the EKV characterisation table `doc/ekv_tt.csv` |
 | `make datasheet` | the datasheet's tables and curves (`doc/datasheet_tables.rst`, `doc/plots/`) from the sign-off run folders under `build/signoff/` and the operating points of `tools/op_points.py` |
 
-The clean-clone run of `.ci/run` on commit e8cc9a0 (CI=true, empty HOME,
-8 cores, 2026-12-26) took 3,276 s and ended SIGNOFF OPEN for `dsm` and
-SIGNOFF PASS for `integ1` and `ota1`, with 110 tests passed and all four
-planted faults caught. It is over the 30 minutes that CI aims at because of
-three groups of runs that share the 8 cores (a load near 15): `power` at tt,
-whose transient runs the 64-clock hold and 64 more cycles of the whole core
-(47 minutes, the longest single run), the six extracted settling runs, three
-for `dsm` and three for `integ1` (41 minutes each, side by side), and the
-start-up bench's two 33 us runs a corner (27 minutes). The count benches
-stop after their 1-minute limit, which signoff's patience stretches to 3.
-A second clean-clone run on commit 5fd89e9, whose changes after e8cc9a0
-touch only documents, comments and the datasheet generator, took 2,978 s
-with the same verdicts and figures.
+### 4.1 Benches
+
+The table below lists every bench, longest first, with the wall time of
+its longest run in the clean-clone CI run of commit XXX (8 cores, a load
+near XXX while the long runs overlapped) or, for the benches that run
+outside CI, in the runs named. Benches whose name has no configuration
+belong to `signoff/dsm.toml`.
+
+XXX
+
+XXX (CI wall time paragraph)
 
 ## 5 Files
 
