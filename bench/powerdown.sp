@@ -11,6 +11,7 @@
 .param t_ten  = 0
 .param vdiff  = 0
 .param t_ramp = 1u
+.param duty   = 0.5
 .param t_stop = 3u
 .model dsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm_test"]
 .include $ROOT/bench/dsm_top.inc
