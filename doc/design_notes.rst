@@ -724,7 +724,13 @@ LVS refuses.
    after the pulse, and PD falling after the RST_N pulse, each 40 us past
    its last pin event (through the start-up and the 64-clock hold into the
    window), and clock duties of 45 % and 55 % to the end of their windows.
-   XXX
+   ``signoff sim bench/pinseq.toml pinseq --corner slow`` (2026-12-26, the
+   circuit and benches of commit 0e2ae93) ran all eight through: the six
+   pin sequences to their ends (41.4 to 45.3 us, 74,000 to 81,000 time
+   points each) and both duties to their latched counts, 160 with TEST_PASS
+   high at 45 % and at 55 % (about 318,000 time points each). The bench took
+   112 minutes with 12 to 16 runs sharing the 8 cores, the six short runs
+   at a lower priority.
 
 8.3 Faster count runs: three attempts
    A count run on the schematic takes 661 s of one core for the first
@@ -783,7 +789,11 @@ LVS refuses.
    corner. ``signoff sim signoff/dsm.toml settling --corner slow`` on the
    extracted integ1 (2026-12-26) gave 129.3 ns, against 129.9 ns with the
    64-cycle hold in the CI run of commit e8cc9a0, in 29 minutes beside
-   thirteen other runs. XXX (CI figures)
+   thirteen other runs. The clean-clone CI run of commit 9ee6f44 gave 112.3,
+   129.3 and 116.7 ns at tt, slow and fast in both configurations (111.9,
+   129.9 and 117.0 ns with the longer hold), each run in 44 to 46 minutes
+   against 41 before, because a make core run shared the cores with it
+   for most of its first hour.
 
 8.5 Test mode in the tester order, with the model
    The test-mode bench raised TEST_EN after the RST_N pulse, while the

@@ -265,9 +265,15 @@ comments, and are not yet answered.
      - At slow with the CI's setting, test mode after a 20 ns RST_N pulse
        stopped at 13.2 us and test mode with a 45 % clock duty at 27.3 us.
      - serious
-     - XXX
+     - Not reproduced: both stimuli ran through at slow in scratch reruns
+       of the review's pin times, with only a few bounded trial excursions
+       in the negative DAC switch's boot cell. No circuit change was made.
+       The pin-sequence bench runs eight sequences and duties at slow with
+       the present setting, and all eight ran through (design notes 8.2).
+       Under every looser setting tried the runs stopped at a phase edge,
+       which is why the count runs keep the present setting.
      - ``make pinseq`` (``bench/pinseq.toml``): eight pin sequences and
-       clock duties at slow, design notes 8.2.
+       clock duties at slow, with counts of 160 at 45 % and 55 % duty.
    * - D3
      - The test-mode bench raised TEST_EN after the RST_N pulse, while the
        test-count row names the tester order.

@@ -32,59 +32,68 @@ common-centroid capacitor array, is drawn by klayout.db scripts.
 
 The table below gives every row of the specification. It is the summary
 of the datasheet (`doc/datasheet.rst`, section 5) and names the same runs.
-Figures marked CI come from the clean-clone CI run of commit e8cc9a0
-(`.ci/run`, 2026-12-26), whose three configurations ended SIGNOFF OPEN
-(`dsm`) and SIGNOFF PASS (`ota1`, `integ1`). The whole-core count runs do
-not fit in CI (section 4), so their figures come from `make core` runs of
-2026-12-25 on commits c226d8f and 46e1ebf, whose circuit differs from the
-present one in the CMFB phase of design notes 5.11 and in OTA2's load bias
-and CMFB of design notes 5.12. On commit 4032be2, with the first of those
-changes, the test-mode and convert runs were repeated at tt, slow and fast
-and the agreement run at tt and slow, with the same figures (160 with
-TEST_PASS high, and a difference of 1); the transfer run and the agreement
-run at fast were not repeated. After the OTA2 change (commit 33af8c7,
-2026-12-26) `signoff sim bench/core.toml testmode convert` gave 160 with
-TEST_PASS high in both benches at tt, slow and fast, and on commit 736bcc2,
-with the extracted integ1, the test-mode run at tt gave 160 with TEST_PASS
-high again; the transfer and agreement runs have not been repeated since.
-Rows marked extracted simulate Magic's capacitive extraction of the drawn
-cell with every other block on its schematic; the other transistor figures
-come from the schematic with estimated wire loads. SNDR comes from the
-real-number model with block parameters simulated at the same corner, and
-its noise is an estimate from .noise and kT/C. Rows that are not met in CI
-stand in `signoff/pending` with their reasons.
+Figures marked CI come from the clean-clone CI run of commit 9ee6f44
+(`.ci/run`, 2026-12-26), in which `ota1` and `integ1` ended SIGNOFF PASS
+and `dsm` SIGNOFF FAIL on the power-down bench alone, mended in commit
+8d3878c (section 4.1). The whole-core count runs do
+not fit in CI (section 4.1 and design notes 8.3), so their figures come
+from `signoff sim bench/core.toml` runs on the schematic, marked make core:
+the test mode in the tester order at tt, slow and fast on the circuit and
+pin times of commit 0e2ae93 (2026-12-26), whose model count gives the
+agreement row; convert at tt, slow and fast on commit 33af8c7
+(2026-12-26), whose circuit is the present one with the earlier pin times
+(PD falling at 2 us, RST_N released at 5 us), repeated at slow with the
+present pin times on commit 0e2ae93's circuit with the same count; and
+transfer at tt on commit c226d8f (2026-12-25), whose circuit differs from
+the present one in the CMFB phase of design notes 5.11 and in OTA2's load
+bias and CMFB of design notes 5.12. On commit 736bcc2, with the extracted integ1, the test-mode run
+at tt gave 160 with TEST_PASS high. Rows marked extracted simulate Magic's
+capacitive extraction of the drawn cell with every other block on its
+schematic; the other transistor figures come from the schematic with
+estimated wire loads. SNDR comes from the real-number model with block
+parameters simulated at the same corner, and its noise is an estimate from
+.noise and kT/C. Rows that are not met in CI stand in `signoff/pending` with
+their reasons.
 
 | Row | Limit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
 | SNDR, -6 dBFS, 4 kHz (dB) | >= 80 | 87.03 | 88.47 | 86.17 | model | CI | met (stretch 86 met) |
-| Test count (counts) | 154 to 166 | 160 | 160 | 160 | schematic (tt also extracted integ1) | make core | pending, not measured in CI |
-| TEST_PASS | 1 | 1 | 1 | 1 | schematic (tt also extracted integ1) | make core | pending, not measured in CI |
-| Convert, +0.25 FS (counts) | 154 to 166 | 160 | 160 | 160 | schematic | make core | pending, not measured in CI |
-| Transfer, largest error (counts) | <= 6 | 0 | | | schematic | make core | pending, not measured in CI |
+| Test count (counts) | 154 to 166 | 160 | 160 | 160 | schematic (tt also extracted integ1) | make core 0e2ae93 | pending, not measured in CI |
+| TEST_PASS | 1 | 1 | 1 | 1 | schematic (tt also extracted integ1) | make core 0e2ae93 | pending, not measured in CI |
+| Convert, +0.25 FS (counts) | 154 to 166 | 160 | 160 | 160 | schematic | make core 33af8c7 (slow also 0e2ae93) | pending, not measured in CI |
+| Transfer, largest error (counts) | <= 6 | 0 | | | schematic | make core c226d8f | pending, not measured in CI |
 | OTA1 DC gain at ±0.3 V (dB) | >= 55 | 61.97 | 63.06 | 60.14 | extracted ota1 | CI (dsm and ota1) | met |
 | OTA1 gain, 60 mismatch samples (dB) | >= 50 | | 60.96 (worst) | | extracted ota1 | CI | met |
 | OTA1 offset sigma, 30 samples (mV) | <= 3 | 0.526 | | | extracted ota1 | CI | met |
-| Settling to 0.1 % (ns) | <= 160 | 111.9 | 129.9 | 117.0 | extracted integ1 | CI (dsm and integ1) | met |
+| Settling to 0.1 % (ns) | <= 160 | 112.3 | 129.3 | 116.7 | extracted integ1 | CI (dsm and integ1) | met |
 | Power (uW) | <= 600 | 311.4 | | | schematic | CI | met |
 | OTA1 phase margin (deg) | >= 60 | 74.6 | 85.2 | 66.2 | schematic | CI | met |
 | OTA1 CM phase margin (deg) | >= 45 | 64.0 | 69.4 | 58.3 | schematic | CI | met |
 | OTA2 phase margin (deg) | >= 60 | 90.0 | 98.6 | 84.0 | schematic | CI | met |
 | OTA2 CM phase margin (deg) | >= 45 | 60.0 | 66.2 | 53.8 | schematic | CI | met |
 | Start-up (us) | <= 24 | 13.9 | 13.9 | 13.4 | schematic | CI | met |
-| Model against transistors (counts) | <= 3 | 1 | 1 | 1 | model and schematic | make core | pending, not measured in CI |
+| Model against transistors (counts) | <= 3 | 1 | 0 | 0 | model and schematic | make core 0e2ae93 | pending, not measured in CI |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | Icarus | CI | met |
 | Flow: violations, setup and hold slack (ns), 5 % derate | 0, >= 0 | 0; slow 193.04 and 0.423; fast 193.56 and 0.150 | | | OpenROAD | CI | met |
 | Model OTA1 gain (dB), own row | >= 55 | 61.98 | 63.12 | 60.13 | model | CI | met |
-| Power-down current (uA), own row | <= 1 | 0.062 | 0.042 | 0.539 | schematic | CI | met |
+| Power-down current (uA), own row | <= 1 | 0.062 | 0.042 | 0.539 | schematic | signoff sim, commit 8d3878c | met |
 
 The transfer levels of -0.75, -0.5, +0.5 and +0.75 FS counted 32, 64, 192
-and 224, exactly 128(1 + x), and the model counted 159 against the
-transistors' 160 at every corner. In the start-up runs both rail starts
+and 224, exactly 128(1 + x), and in the test-mode runs the model counted
+159, 160 and 160 against the transistors' 160 at tt, slow and fast. The
+pin-sequence bench (`make pinseq`) ran its eight sequences and clock duties
+through at slow on commit 0e2ae93's circuit, with 160 and TEST_PASS high at
+45 % and 55 % duty (design notes 8.2). In the start-up runs both rail starts
 are ready after 13.4 to 13.9 us, with both output common modes within
 5.9 mV of VCMO (design notes 5.12). All four planted faults were caught in
-the same CI run. On the schematic, the previous CI run (commit 9e79b15)
-gave an offset sigma of 0.385 mV and settling of 91.5, 131.1 and 89.2 ns;
-design notes 6.13 and 6.14 compare the two.
+the same CI run. The settling bench now holds the integrators in reset for
+40 cycles instead of 64 (design notes 8.4); the CI run of commit e8cc9a0
+gave 111.9, 129.9 and 117.0 ns with the longer hold. On the schematic, the
+CI run of commit 9e79b15 gave an offset sigma of 0.385 mV and settling of
+91.5, 131.1 and 89.2 ns; design notes 6.13 and 6.14 compare the two. The
+power-down row comes from `signoff sim signoff/dsm.toml powerdown` on
+commit 8d3878c, because the CI run of commit 9ee6f44 stopped that bench on
+a missing parameter (section 4.1).
 
 ## 3 Layout
 
@@ -157,14 +166,41 @@ machine. The other targets are listed below.
 ### 4.1 Benches
 
 The table below lists every bench, longest first, with the wall time of
-its longest run in the clean-clone CI run of commit XXX (8 cores, a load
-near XXX while the long runs overlapped) or, for the benches that run
-outside CI, in the runs named. Benches whose name has no configuration
-belong to `signoff/dsm.toml`.
+its longest run in the clean-clone CI run of commit 9ee6f44 (8 cores, with
+the convert run of `make core` at slow beside it for its first 50 minutes,
+so a load near 15 while the long runs overlapped) or, for the benches that
+run outside CI, in the runs named in section 2. Benches with no
+configuration named belong to `signoff/dsm.toml`.
 
-XXX
+| Bench | What it shows | Corners | Runs in | Time (min) |
+|---|---|---|---|---|
+| `testmode` (`bench/core.toml`) | test count, TEST_PASS and the model's count difference, tester order | tt, slow, fast | `make core` | 113 each with 12 to 16 runs sharing the cores (about 60 on a quiet machine) |
+| `pinseq` (`bench/pinseq.toml`) | six pin sequences through the start-up and two clock duties to their counts | slow | `make pinseq` | 112 (eight runs side by side) |
+| `convert` (`bench/core.toml`) | count of +0.25 FS through the normal input | tt, slow, fast | `make core` | 134 at slow beside a CI run |
+| `transfer` (`bench/core.toml`) | counts at four input levels | tt | `make core` | four runs of about an hour each |
+| `testmode_extracted`, `power` (`bench/core.toml`) | the test mode and power on the extracted integ1 | tt, slow, fast; tt | `make core` | 139 for the test mode at tt (commit 736bcc2) |
+| `power` | supply and reference power over 64 cycles after the hold | tt | CI | 68.3 |
+| `settling` (`signoff/integ1.toml`) | first-integrator settling, extracted integ1 | tt, slow, fast | CI | 46.2 |
+| `settling` | the same in the main configuration | tt, slow, fast | CI | 46.0 |
+| `startup` | start-up from either rail | tt, slow, fast | CI | 40.7 (two runs a corner) |
+| `model` | SNDR of the real-number model on block parameters simulated at the corner | tt, slow, fast | CI | 3.2 |
+| `flow` | OpenROAD flow of the logic: violations, setup and hold slack | own slow and fast | CI | 1.9 |
+| `testmode`, `convert`, `transfer` | the count decks start; stopped after 1 minute | as in `make core` | CI | 1.0 |
+| `ota1_dc` (`signoff/ota1.toml`) | OTA1 gain at ±0.3 V, extracted | tt, slow, fast | CI | 1.0 |
+| `ota1_dc` | OTA1 gain, offset over 30 samples, gain over 60 mismatch samples, extracted | tt, slow, fast | CI | under 1 a run |
+| `ota1_loop`, `ota2_loop` | differential and common-mode loop phase margins | tt, slow, fast | CI | under 1 |
+| `powerdown`, `logic` | power-down current; logic bench and reset test | tt, slow, fast; none | CI | under 1 |
+| `ota1_devices`, `comparator`, `clkgen`, `swboot`, `bias`, `dividers`, `switches` | block figures that no row judges yet, so signoff does not run them | tt, slow, fast | `make crossings` at the crossings | under 1 each |
 
-XXX (CI wall time paragraph)
+The four planted faults took 262 s together. The CI run ended SIGNOFF FAIL
+for `dsm` on one item: the power-down bench stopped on a clock-duty
+parameter that the shared top-level include had gained, which commit
+8d3878c gives it (`signoff sim signoff/dsm.toml powerdown` then gave 0.062,
+0.042 and 0.539 uA at tt, slow and fast). Every other item passed or stood
+in `signoff/pending` (SIGNOFF PASS for `integ1` and `ota1`, 123 tests
+passed, 4 of 4 faults caught), in 80 minutes. A clean-clone run on commit
+8d3878c was started at the end of the session, with the machine otherwise
+idle; CI2_RESULT
 
 ## 5 Files
 
