@@ -200,7 +200,7 @@ parameter that the shared top-level include had gained, which commit
 in `signoff/pending` (SIGNOFF PASS for `integ1` and `ota1`, 123 tests
 passed, 4 of 4 faults caught), in 80 minutes. A clean-clone run on commit
 8d3878c was started at the end of the session, with the machine otherwise
-idle; CI2_RESULT
+idle; its result was not known when this table was written.
 
 ## 5 Files
 
