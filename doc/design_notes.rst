@@ -703,20 +703,23 @@ LVS refuses.
    not reproduced, and no circuit change was made for them.
 
    Under looser settings the build showed where the runs stop. In the
-   scratch runs of section 8.3 every failing time point began 17 to 35 ns
-   after CLK rose (17 ns at fast, 21 ns at tt, 30 to 35 ns at slow), where
-   phi1 and phi1e rise (20.3 ns after CLK at tt), and its first trial
-   already carried the group gates' outputs past the rails: the ``on``
-   nodes of swnand and swinv near 2.1 V and their ``off`` nodes at -2.6
-   to -3.5 V with VDD at 1.08 V. Behind them went the boot cells' gates and
-   plates, the CMFBs' vrefboost lines and the plates of each CMFB's Cr,
-   which float between their switches in the non-overlap time and carry no
-   capacitance to ground in the schematic. In the last iterate of one run
-   at fast Cr's top plate in OTA2's CMFB stood at -1,241 V. The steps that
-   the looser truncation test takes through the tail of a delay tap's RC
-   ramp span the whole switching of the tap's restoring inverter, the
-   phase driver, the group gates and the boot cells' turn-on, and Newton
-   has to cross that chain of regenerative stages in one step.
+   scratch runs of section 8.3 seven of the nine failing time points that
+   were timed ended 17 to 35 ns after CLK rose (17 ns at fast, 21 ns at tt,
+   30 to 35 ns at slow), where phi1 and phi1e rise (20.3 ns after CLK at
+   tt), and two ended 13 and 36 ns after CLK fell, around the end of phi1
+   and the start of phi2. In the runs at slow the first trial of the
+   failing point already carried the phase lines and the group gates'
+   outputs past the rails: phi1 and the ``on`` nodes of swnand and swinv up
+   to 2.1 V and the ``off`` nodes down to -4.5 V, with VDD at 1.08 V. Behind
+   them went the boot cells' gates and plates, the CMFBs' vrefboost lines
+   and the plates of each CMFB's Cr, which float between their switches in
+   the non-overlap time and carry no capacitance to ground in the
+   schematic. In the last iterate of one run at fast Cr's top plate in
+   OTA2's CMFB stood at -1,241 V. The failing steps are long: at slow with
+   reltol 1e-4, trtol 7 and 5 fF on every node the last one ran from 14.5
+   to 34.6 ns after CLK rose, across the switching of a delay tap's restoring inverter, the
+   phase driver, the group gates and the boot cells' turn-on, a chain of
+   regenerative stages that Newton has to cross in one step.
 
    The pin-sequence bench (``bench/pinseq.toml``, ``make pinseq``) runs
    the test input at slow with the present setting from a power-up:
@@ -743,11 +746,12 @@ LVS refuses.
    tried in 20 us scratch runs of the test mode (PD at 2 us, RST_N low from
    3 to 5 us, TEST_EN at 2.5 us) with the diagnostic build:
 
-   1. A looser truncation test. reltol 1e-3 with trtol 7 (xtrtol) took half
-      the core time per microsecond but stopped at 5.2 us at slow, 8.6 us
-      at tt and 3.7 us at fast; reltol 1e-4 with trtol 7 stopped at 9.1 us
-      at slow (with the wire loads of attempt 2), reltol 3e-4 with trtol 7
-      at 2.0 us, and reltol 1e-3 with trtol 1 at 5.2 us. Keeping the
+   1. A looser truncation test. reltol 1e-3 with trtol 7 (xtrtol) cut the
+      core time per microsecond by a quarter to a half but stopped at
+      5.2 us at slow, 8.6 us at tt and 3.7 us at fast. With the wire loads
+      of attempt 2, reltol 1e-4 with trtol 7 stopped at 9.1 us at slow,
+      reltol 3e-4 with trtol 7 at 2.0 us, and reltol 1e-3 with trtol 1 at
+      5.2 us. Keeping the
       present setting through the start-up and loosening it at 20 us
       (ngspice's stop, option and resume) stopped at 23.7 us.
    2. The same with a wire load on every node: ngspice's cshunt puts a
@@ -760,7 +764,9 @@ LVS refuses.
       cost as many time points as they saved: 32,996 against 32,910 at
       reltol 1e-4, and with reltol 1e-3 the runs stopped at 5.9 us, or at
       14.4 us with 5 fF on every node, 34 ns after CLK rose, just past the
-      guarded window. A second kind of guard copied each phase, and a tanh
+      guarded window. Two more stopped at 0.74 us, during the supply ramp,
+      where a guard's breakpoint fell within a rounding error of the
+      clock's. A second kind of guard copied each phase, and a tanh
       of each delay tap's distance from VDD/2, onto a 1 pF capacitor of its
       own through an ideal source, so that the truncation test shortens
       the step as a tap nears its inverter's threshold without the order
