@@ -174,10 +174,10 @@ configuration named belong to `signoff/dsm.toml`.
 
 | Bench | What it shows | Corners | Runs in | Time (min) |
 |---|---|---|---|---|
-| `testmode` (`bench/core.toml`) | test count, TEST_PASS and the model's count difference, tester order | tt, slow, fast | `make core` | 113 each with 12 to 16 runs sharing the cores (about 60 on a quiet machine) |
+| `testmode` (`bench/core.toml`) | test count, TEST_PASS and the model's count difference, tester order | tt, slow, fast | `make core` | 113 each with 12 to 16 runs sharing the cores; about an hour at tt on a quiet machine, at the 23 s of one core per simulated us that the review measured |
 | `pinseq` (`bench/pinseq.toml`) | six pin sequences through the start-up and two clock duties to their counts | slow | `make pinseq` | 112 (eight runs side by side) |
 | `convert` (`bench/core.toml`) | count of +0.25 FS through the normal input | tt, slow, fast | `make core` | 134 at slow beside a CI run |
-| `transfer` (`bench/core.toml`) | counts at four input levels | tt | `make core` | four runs of about an hour each |
+| `transfer` (`bench/core.toml`) | counts at four input levels | tt | `make core` | four runs side by side, not timed since commit c226d8f |
 | `testmode_extracted`, `power` (`bench/core.toml`) | the test mode and power on the extracted integ1 | tt, slow, fast; tt | `make core` | 139 for the test mode at tt (commit 736bcc2) |
 | `power` | supply and reference power over 64 cycles after the hold | tt | CI | 68.3 |
 | `settling` (`signoff/integ1.toml`) | first-integrator settling, extracted integ1 | tt, slow, fast | CI | 46.2 |
