@@ -190,7 +190,7 @@ configuration named belong to `signoff/dsm.toml`.
 | `ota1_dc` | OTA1 gain, offset over 30 samples, gain over 60 mismatch samples, extracted | tt, slow, fast | CI | under 1 a run |
 | `ota1_loop`, `ota2_loop` | differential and common-mode loop phase margins | tt, slow, fast | CI | under 1 |
 | `powerdown`, `logic` | power-down current; logic bench and reset test | tt, slow, fast; none | CI | under 1 |
-| `ota1_devices`, `comparator`, `clkgen`, `swboot`, `bias`, `dividers`, `switches` | block figures that no row judges yet, so signoff does not run them | tt, slow, fast | `make crossings` at the crossings | under 1 each |
+| `ota1_devices`, `comparator`, `clkgen`, `swboot`, `bias`, `dividers`, `switches` | block figures that no row judges yet (finding D7), so signoff does not run them in CI | the crossings of `bench/crossings.toml` | `make crossings` | not run in CI |
 
 The four planted faults took 262 s together. The CI run ended SIGNOFF FAIL
 for `dsm` on one item: the power-down bench stopped on a clock-duty
