@@ -200,7 +200,9 @@ parameter that the shared top-level include had gained, which commit
 in `signoff/pending` (SIGNOFF PASS for `integ1` and `ota1`, 123 tests
 passed, 4 of 4 faults caught), in 80 minutes. A clean-clone run on commit
 8d3878c was started at the end of the session, with the machine otherwise
-idle; its result was not known when this table was written.
+idle. When this table was written it had passed the 123 tests, `integ1` and
+`ota1` had ended SIGNOFF PASS, and every `dsm` bench had ended but `power`,
+which was still running after 54 minutes; its verdict was not known.
 
 ## 5 Files
 
