@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * bias.sp  Bias mirror currents, headroom and power-down
 * ----------------------------------------------------------------------------
-* The bench current comes through 1 MOhm of source resistance; the outputs
-* feed PMOS diodes like the OTAs' own references.
+* The bench current comes through 1 MOhm of source resistance; each output
+* feeds a copy of its OTA's own reference diode (xmref of ota1_core and of
+* ota2_core, same W, L and fingers).
 
 vdd   vdd  0 {vdd}
 vpd   pd   0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
@@ -10,8 +11,8 @@ ibs   vdd  ibias {ibias}
 rbs   vdd  ibias 1meg
 vm1   vdd  d1 0
 vm2   vdd  d2 0
-xd1   ib1  ib1  d1 d1 sg13_lv_pmos w=4.6u l=0.5u
-xd2   ib2  ib2  d2 d2 sg13_lv_pmos w=1.16u l=0.5u
+xd1   ib1  ib1  d1 d1 sg13_lv_pmos w=24u l=1u ng=5
+xd2   ib2  ib2  d2 d2 sg13_lv_pmos w=6u  l=1u ng=5
 xbias ibias pd ib1 ib2 vdd 0 bias
 
 .tran 10n 10u

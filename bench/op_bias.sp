@@ -3,7 +3,8 @@ op_bias  Bias mirror operating point for the EKV table
 * op_bias.sp  Bias mirror device operating point
 * ----------------------------------------------------------------------------
 * As bench/bias.sp at DC: the bench current through 1 MOhm, PD low and the
-* outputs into PMOS diodes like the OTAs' own references.
+* outputs into copies of the OTAs' own reference diodes (xmref of ota1_core
+* and ota2_core).
 * tools/op_points.py writes the device reads in place of the marker below.
 .include $ROOT/spice/bias.spice
 
@@ -13,8 +14,8 @@ ibs   vdd  ibias {ibias}
 rbs   vdd  ibias 1meg
 vm1   vdd  d1 0
 vm2   vdd  d2 0
-xd1   ib1  ib1  d1 d1 sg13_lv_pmos w=4.6u l=0.5u
-xd2   ib2  ib2  d2 d2 sg13_lv_pmos w=1.16u l=0.5u
+xd1   ib1  ib1  d1 d1 sg13_lv_pmos w=24u l=1u ng=5
+xd2   ib2  ib2  d2 d2 sg13_lv_pmos w=6u  l=1u ng=5
 xbias ibias pd ib1 ib2 vdd 0 bias
 
 .control

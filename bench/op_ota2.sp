@@ -9,6 +9,7 @@ op_ota2  OTA2 operating point for the EKV table
 .include $ROOT/spice/swboot.spice
 .include $ROOT/spice/swinv.spice
 .include $ROOT/spice/vrefboost.spice
+.include $ROOT/spice/bias.spice
 
 .param vx = 0.25
 .param cr = 50f
@@ -18,7 +19,13 @@ op_ota2  OTA2 operating point for the EKV table
 * ----------------------------------------------------------------------------
 vdd   vdd  0    {vdd}
 vcmo  vcmo 0    {vref}
-iref  ib   0    2.5u
+* OTA2's reference current comes from the bias cell, fed with the bench
+* current as in the core; its OTA1 output feeds a copy of OTA1's reference
+* diode (xmref of ota1_core).
+ibs   vdd  ibias {ibias}
+vpd   pd   0    0
+xd1   ib1  ib1  vdd  vdd  sg13_lv_pmos w=24u l=1u ng=5
+xbias ibias pd  ib1  ib   vdd  0  bias
 vph1  phi1 0    0
 vph2  phi2 0    0
 vvx   vx   0    {vx}

@@ -115,7 +115,10 @@ let tdb = db(tdm)
 let tph = 180/pi*cph(tdm)
 meas ac ugf when tdb=0 fall=1
 meas ac ph_ugf find tph at=ugf
+* cph unwraps from the lowest frequency, which may start a turn away, so
+* the margin is taken modulo 360 degrees into [-180, 180).
 let pm = 180 + ph_ugf
+let pm = pm - 360*floor((pm + 180)/360)
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm"
@@ -142,6 +145,7 @@ let tcph = 180/pi*cph(tcm)
 meas ac cm_ugf when tcdb=0 fall=1
 meas ac cm_ph_ugf find tcph at=cm_ugf
 let cm_pm = 180 + cm_ph_ugf
+let cm_pm = cm_pm - 360*floor((cm_pm + 180)/360)
 let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm"

@@ -15,7 +15,13 @@ ota2_loop  OTA2 differential and common-mode loops in the phi2 configuration
 * ----------------------------------------------------------------------------
 vdd   vdd  0    {vdd}
 vcmo  vcmo 0    {vref}
-iref  ib   0    2.5u
+* OTA2's reference current comes from the bias cell, fed with the bench
+* current as in the core; its OTA1 output feeds a copy of OTA1's reference
+* diode (xmref of ota1_core).
+ibs   vdd  ibias {ibias}
+vpd   pd   0    0
+xd1   ib1  ib1  vdd  vdd  sg13_lv_pmos w=24u l=1u ng=5
+xbias ibias pd  ib1  ib   vdd  0  bias
 vph1  phi1 0    0
 vph2  phi2 0    0
 vvx   vx   0    {vx}
@@ -115,7 +121,10 @@ let tdb = db(tdm)
 let tph = 180/pi*cph(tdm)
 meas ac ugf when tdb=0 fall=1
 meas ac ph_ugf find tph at=ugf
+* cph unwraps from the lowest frequency, which may start a turn away, so
+* the margin is taken modulo 360 degrees into [-180, 180).
 let pm = 180 + ph_ugf
+let pm = pm - 360*floor((pm + 180)/360)
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm"
@@ -137,6 +146,7 @@ let tcph = 180/pi*cph(tcm)
 meas ac cm_ugf when tcdb=0 fall=1
 meas ac cm_ph_ugf find tcph at=cm_ugf
 let cm_pm = 180 + cm_ph_ugf
+let cm_pm = cm_pm - 360*floor((cm_pm + 180)/360)
 let cm_ugf_mhz = cm_ugf/1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm"

@@ -372,3 +372,55 @@ one noise realisation, and no case missed a row.
      - 86.55
      - 86.64
      - 87.98
+
+6. OTA2's bias mirror and the loop benches' phase
+=================================================
+
+``bias.ib2_ua`` above ran 2.06 to 2.97 uA, 17 % under and 19 % over its
+2.5 uA: the 0.32 um wide mirror device carried a narrow-width error. The
+mirror and its cascode are now stacks of the reference's fingers, the
+bias bench loads each output with a copy of its OTA's reference diode, and
+the OTA2 benches take their current from the bias cell (design notes 9.2).
+``signoff sim bench/crossings.toml bias ota2_loop`` (2026-12-26, this
+circuit) gave the figures below. At ``ff_hot_low`` the common-mode phase
+margin printed 413.8 degrees: the unwrapped phase of that run started a
+turn away, so the margin was a turn too large. Both loop benches now take
+the margin modulo 360 degrees (design notes 9.3), and ``signoff sim
+bench/crossings.toml ota1_loop ota2_loop --corner ff_hot_low`` gave 53.8
+degrees for OTA2 and 58.4 for OTA1 there. Every other margin in the
+table of section 2, in the runs below and in the CI run of commit 9ee6f44
+at tt, slow and fast lay between 50 and 100 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_low
+     - ss_hot_high
+     - ff_passives_wcs
+     - ss_passives_bcs
+   * - ``bias.ib1_ua``
+     - 9.82
+     - 10.20
+     - 10.06
+     - 10.29
+     - 9.82
+   * - ``bias.ib2_ua``
+     - 2.529
+     - 2.540
+     - 2.548
+     - 2.550
+     - 2.529
+   * - ``ota2_loop.pm_deg``
+     - 98.6
+     - 83.9
+     - 89.5
+     - 89.9
+     - 90.8
+   * - ``ota2_loop.cm_pm_deg``
+     - 66.2
+     - 53.8
+     - 61.4
+     - 60.4
+     - 59.1

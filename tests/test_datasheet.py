@@ -59,6 +59,10 @@ def test_device_reasons():
     assert datasheet.device_reason(device, 0.05, 2.0) == "within 10 %"
     assert "IC = 83" in datasheet.device_reason(device, -0.7, 83.0)
     assert "L = 0.13" in datasheet.device_reason({"ic": 80.0, "l_um": 0.13}, -0.15, 80.0)
+    stacked = {"ic": 2.0, "l_um": 1.0, "note": "mirror unit (stack of 5: IC=10, L=5)"}
+    assert "series stack" in datasheet.device_reason(stacked, -0.4, 2.0)
+    assert datasheet.device_reason(stacked, 0.05, 2.0) == "within 10 %"
+    assert datasheet.device_reason({"ic": 2.0, "l_um": 1.0, "note": "mirror"}, -0.4, 2.0) == "beyond 10 %, cause not traced"
 
 
 # ----------------------------------------------------------------------------
@@ -86,6 +90,20 @@ def test_values_samples_give_the_worst(tmp_path):
     assert figures[("ota1_pm", "slow")] == (61.25, "configured")
     assert figures[("ota1_offset", "tt")] == (0.5, "extracted")
     assert figures[("ota1_offset", "fast")][0] == 0.75
+
+
+def test_values_two_sided_row_gives_the_value_nearest_a_limit(tmp_path):
+    rows = {"offset": {"min": -20, "max": 20}}
+    for first, second in (("-17.4", "16.8"), ("16.8", "-17.4")):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n"
+                        f"offset,\"tt, 3sigma of 30 samples\",{first},mV,schematic\n"
+                        f"offset,\"tt, 3sigma of 30 samples\",{second},mV,schematic\n")
+        assert datasheet.read_values(str(path), rows)[("offset", "tt")][0] == -17.4
+    path.write_text("row,where,value,unit,netlist\n"
+                    "offset,tt,-3,mV,schematic\n"
+                    "offset,tt,19,mV,schematic\n")
+    assert datasheet.read_values(str(path), rows)[("offset", "tt")][0] == 19
 
 
 def test_values_missing_fails(tmp_path):

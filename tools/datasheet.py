@@ -94,7 +94,10 @@ NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "extra
 
 
 def worst(spec, values):
-    """The value that a row's limit judges among samples: the lowest against a min."""
+    """The value that a row's limit judges among samples: the lowest against a min,
+    the highest against a max, and the one nearest either limit for a row with both."""
+    if "min" in spec and "max" in spec:
+        return min(values, key=lambda value: min(value - spec["min"], spec["max"] - value))
     return min(values) if "min" in spec else max(values)
 
 
@@ -388,6 +391,8 @@ def device_reason(device, error, ic_width):
         return f"stated IC does not follow from W/L: I_0 W/L gives IC = {ic_width:.3g}"
     if device["l_um"] <= 0.13 and device["ic"] > 10:
         return "IC above 10 at L = 0.13 um, beyond the IC = 2 point of the I_0 fit"
+    if "stack of" in device.get("note", ""):
+        return "unit of a series stack: the units below the top one work in triode, and the stack is sized as one device"
     return "beyond 10 %, cause not traced"
 
 
