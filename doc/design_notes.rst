@@ -151,9 +151,11 @@ covers the repairs made after the first cut, with figures from
    bottom plates were pushed past the rails (1.34 V at tt). Each early
    phase is now a NOR of the early and main taps' inverted outputs, so it
    rises with its main phase and leads only at the fall. The ``clkgen``
-   bench gives ``early_rise_ns`` of 0.15 to 0.21 ns over the corners
-   (phi1e rising after phi1 by that much) and an early lead at the fall of
-   3.6 to 6.4 ns.
+   bench gives ``early_rise_ns`` of 0.15 to 0.21 ns over the corners and
+   an early lead at the fall of 3.6 to 6.4 ns. The figure is phi1's rise
+   minus phi1e's (and the same for phi2), so phi1e still rises that much
+   before phi1: the NOR's own delay, against the 3 to 6 ns lead at the fall
+   that it replaced.
 
 5.2 Boost PMOS gate at VSS
    The boost PMOS of ``swboot`` and ``vrefboost`` had its gate on the off
@@ -818,3 +820,109 @@ LVS refuses.
    model 159, 160 and 160, a difference of 1, 0 and 0. Each run took 112 to
    114 minutes with 12 to 16 runs sharing the 8 cores (about 320,000 time
    points).
+
+9. Block rows, OTA2's bias and comments
+=======================================
+
+9.1 Block figures that no row judged
+   The block benches printed many figures that no row named, so a switch
+   at 1.1 MOhm, overlapping phases or a clock generator that ignored PD
+   would still have left SIGNOFF OPEN or PASS, and signoff ran none of
+   those benches, since it runs only the benches that its rows read. Each
+   figure that the review table names is now a row of
+   ``signoff/dsm.toml`` at tt, slow and fast, with its limit and reason in
+   the row's about: clkgen's non-overlap (at least 5 ns, twice the slowest
+   phase edge), early lead (at least 2.5 ns), early rise (within 1 ns),
+   shortest phase (at least 200 ns), power-down and logic tables; swboot's
+   largest oxide voltage and that of its boost PMOS (at most 1.6 V, the
+   safe-operating limit that the kit's lv MOSFET model cards give for
+   VGS, VGD and VGB) and its node excursion beyond a rail (at most 0.3 V);
+   each switch kind's resistance over its node range at -3, 0 and +3 sigma
+   of threshold (its R times the capacitance it switches at most 5 ns);
+   the comparator's resolution at 1 mV, decision time (at most 20 ns),
+   excursion and offset (30 fixed-seed mismatch samples at tt, mean plus
+   and minus three sigma within 20 mV); OTA1's pair headroom (at least
+   50 mV); both bias currents (within 5 %); the test level (125 mV within
+   2 %) and VCMI (0.29 to 0.37 V); and the start-up bench's output common
+   modes at PD fall (at least 0.9 V in the high-rail start, within 0.25 V
+   of VSS in the low-rail start). ``signoff sim signoff/dsm.toml clkgen
+   swboot switches comparator bias dividers ota1_devices ota2_loop
+   --corner tt,slow,fast`` (2026-12-26, this circuit, with mismatch samples
+   at every corner because --corner overrides the offset row's tt) met
+   every row. The closest are the comparator offset (-17.4 to +16.8 mV at
+   fast, 5.2 mV sigma at tt), swboot's oxide and the non-overlap (8.5 ns
+   at fast). swboot's oxide reaches 1.33 V at fast, 11 mV above the
+   1.32 V supply, so the plan's rule of oxide voltages within VDD is
+   missed by that much at fast while the kit's 1.6 V limit, which the row
+   holds, is kept with 0.27 V to spare. A planted fault, a tenth of the length of
+   clkgen's main delay resistors, gives a non-overlap of 0.5, 2.5 and
+   -0.2 ns at tt, slow and fast, and the ``clkgen_nonoverlap`` row catches
+   it. A tenth of the early tap's resistors instead left the non-overlap
+   at 8.8 to 17.5 ns and only lengthened the early lead: the main tap sets
+   the gap, and the resistors' comments, which named the early tap as the
+   non-overlap and the main tap as the early lead, now say what each does
+   (section 9.4).
+
+9.2 OTA2's reference current
+   With each bias output loaded by a copy of its OTA's reference diode
+   (``xmref`` of ota1_core and ota2_core), ``signoff sim signoff/dsm.toml
+   bias`` gave ib2 = 2.065, 2.564 and 2.974 uA at slow, tt and fast
+   (-17 % to +19 %), while ib1 stayed at 9.82 to 10.29 uA. The 2.5 uA
+   mirror was one 0.32 um wide device against the reference's 1.6 um
+   fingers, and the narrow-width shift of its threshold took it off the
+   ratio. The mirror is now five of the reference's fingers in series (W/L
+   of 1.6/5, a twentieth of 6.4/1) and its cascode five of the input
+   cascode's 1.68 um fingers in series. Stacking the mirror alone gave
+   2.469 to 2.565 uA; with the cascode stacked too, 2.529, 2.552 and 2.550
+   uA at slow, tt and fast (within 2.1 %), and 2.529 to 2.550 uA at the
+   five crossings. The bias bench now loads its outputs with those
+   reference diodes (it used smaller 0.5 um diodes), and the OTA2 loop and
+   operating-point benches take their current from the bias cell (with
+   OTA1's output into a copy of OTA1's reference diode) instead of an
+   ideal 2.5 uA. OTA2's phase margins moved by less than 0.1 degree (90.1,
+   98.6 and 84.0 degrees; common mode 60.1, 66.2 and 53.8 degrees at tt,
+   slow and fast). In the EKV table the stacked units below the top one
+   work in triode and are listed with that reason.
+
+9.3 A phase margin a turn too large
+   With the bias cell feeding it, ``ota2_loop`` at the ``ff_hot_low``
+   crossing printed a common-mode phase margin of 413.8 degrees: ``cph``
+   unwraps the phase from the lowest frequency, and that run's phase
+   started a turn away. A row with a lower limit would have passed it.
+   Both loop benches now take each margin modulo 360 degrees into -180 to
+   +180 degrees, and the same crossing gives 53.8 degrees.
+
+9.4 Delay-tap comments in clkgen
+   The comments on the delay resistors named the 36 kOhm early taps as
+   the non-overlap and the 66 kOhm main taps as the early lead. A main
+   tap delays both edges of its phase, so after the other phase has fallen
+   it sets the gap between the phases, and its excess over the early tap
+   sets the early lead at the fall (the planted fault of section 9.1 shows
+   both). The comments now say so.
+
+9.5 The first integrator's wrong-way kick at the start of phi2
+   In the settling step (``settling``, +FS with bit = 0) the differential
+   output first falls, from -0.18 to -0.50 V at tt on the extracted integ1
+   (CI run of commit 9ee6f44), before it rises, overshoots to +0.10 V and
+   settles at +0.02 V. A scratch copy of the settling deck at slow on the
+   schematic (``signoff sim --schematic``, 2026-12-26, this circuit),
+   saving the plates, the virtual grounds and OTA1's first-stage outputs,
+   shows where it comes from. phi2 and phi2e rise together, so the
+   top-plate switches close on the virtual grounds as the bottom plates
+   leave the input for the DAC levels. The five DAC units' bottom plates
+   move by -0.93 V differential within 4 ns, faster than OTA1's loop
+   (beta-GBW about 12 MHz, a 13 ns time constant) can answer, and the
+   virtual grounds take the step through Cs: -0.49 V differential 2.9 ns
+   after phi2 rises. Cint (10 pF) carries that jump to the outputs, whose
+   own load (integ2's sampling capacitors, the CMFB sense capacitors and
+   the Miller capacitors into the first stage) is small beside it, so the
+   output follows the virtual grounds within 3 ns (to -0.65 V from -0.20 V
+   on the schematic, -0.45 V of kick against the extracted run's -0.32 V).
+   The Miller capacitors carry the output step on to the first stage's
+   outputs (-0.43 V differential at 4 ns) rather than causing it. OTA1
+   then pulls the virtual grounds back, and the output is back at its
+   starting level 32 ns after phi2 rises at slow (32.6 ns on the extracted
+   integ1 in the CI run of commit 9ee6f44, against a settling time of
+   129.3 ns there): about a quarter of the settling time goes into undoing
+   the kick. The settling row holds with it at every corner; no circuit
+   change was made for it.

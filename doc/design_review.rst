@@ -29,29 +29,34 @@ it. Benches are named as in ``signoff/dsm.toml``.
      - blocker
      - The fixed unit goes to VDD through a PMOS, and VCMI = (7/12)·VREF
        comes from an rppd divider.
-     - ``testmode``, ``convert``, ``settling`` and ``startup`` print the
-       first virtual ground (``vx1_v``); ``ota1_dc`` and ``ota1_loop``
-       bias the pair at the plan's Vx.
+     - Rows ``ota1_vsd_margin`` (the pair's VSD - VDSsat at the plan's
+       Vx, ``ota1_devices``) and ``vcmi_level`` (``dividers``) at every
+       corner; ``ota1_dc`` and ``ota1_loop`` bias the pair at the plan's
+       Vx for their rows.
    * - R2
      - The non-DAC units of Cs2 had no phi2 level, and VSS or VDD kills
        OTA2.
      - serious
      - Those units go to VREF through vrefboost-gated NMOS switches.
-     - ``testmode`` and ``convert`` print ``vx2_v``.
+     - Rows ``switch_fixed_vref`` (the vrefboost-gated switch to VREF)
+       and ``ota2_pm`` (OTA2 biased at Vx = 0.25 V) at every corner; the
+       whole-core count rows (in ``signoff/pending``) show that OTA2
+       works in the loop.
    * - R3
      - A short-channel second stage drives the PMOS pair into triode.
      - serious
      - Second stage and first-stage loads use L of 0.5 um or more (the
        loads use 4 um).
-     - ``ota1_devices`` prints the pair's VSD - VDSsat (``vsd_margin_mv``)
-       at every corner, on the schematic.
+     - Row ``ota1_vsd_margin`` (``ota1_devices.vsd_margin_mv``, at least
+       50 mV) at every corner, on the schematic.
    * - R4
      - SC CMFB transmission gates sit in their dead band at slow.
      - serious
      - No transmission gate between 0.35 V and VDD - 0.35 V. CMFB
        switches are bootstrapped, and Cr is at least Cs/4.
-     - ``switches`` (each switch kind at -3, 0 and +3 sigma of threshold),
-       ``startup``, ``ota1_loop`` and ``ota2_loop`` (``cm_pm_deg``).
+     - Rows ``switch_input`` to ``switch_vg`` (each switch kind at -3, 0
+       and +3 sigma of threshold, ``switches``), ``startup``,
+       ``ota1_cm_pm`` and ``ota2_cm_pm`` at every corner.
    * - R5
      - The count could start before the analog had started.
      - serious
@@ -94,7 +99,8 @@ it. Benches are named as in ``signoff/dsm.toml``.
      - The bootstrapped-switch stress rule could not hold as written.
      - minor
      - The rule is gate-to-channel and junction voltages within VDD.
-     - ``swboot`` with inputs at both rails (``stress_max``) at every
+     - Rows ``swboot_oxide``, ``swboot_oxide_boost`` and
+       ``swboot_excursion`` (``swboot``, inputs from VSS to VDD) at every
        corner.
    * - R12
      - kT/C at 85 C used the typical capacitor.
@@ -155,17 +161,20 @@ design notes (section 5) give the figures of each repair.
        phi1 only. Every bench runs with gear, reltol = 1e-4 and trtol = 1
        (no 10 fF on every node), and VREF comes through the 50 Ohm bench
        source. Design notes 5.1, 5.3, 5.7 and 5.9 give the runs.
-     - ``clkgen`` (``early_rise_ns``), ``swboot`` (``excursion_max_v``),
-       ``comparator`` (``excursion_max_v``), and every core bench at tt,
-       slow and fast.
+     - Rows ``clkgen_early_rise``, ``clkgen_early_lead``,
+       ``clkgen_nonoverlap``, ``swboot_excursion`` and
+       ``comparator_excursion`` at every corner; the whole-core benches at
+       tt, slow and fast (``power``, ``startup``, ``settling`` in CI; the
+       count benches in ``make core``).
    * - C2
      - The boost PMOS of ``swboot`` and ``vrefboost`` had about 2·VDD
        across its gate oxide.
      - serious
      - Its gate is held at VDD while off and follows the input while on,
        driven from an on control that leads off at both edges.
-     - ``swboot`` (``oxide_max_v``, ``oxide_boost_pmos_v``) at every
-       corner, inputs from VSS to VDD.
+     - Rows ``swboot_oxide`` and ``swboot_oxide_boost`` (at most 1.6 V,
+       the kit's limit for sg13_lv devices) at every corner, inputs from
+       VSS to VDD.
    * - C3
      - The settling figure could not fail on a wrong end value.
      - serious
@@ -180,7 +189,9 @@ design notes (section 5) give the figures of each repair.
      - Each rail start is its own run with its own sources, the supply is
        up within 1 ns with PD high, and the output levels at PD fall are
        printed.
-     - ``startup`` (``cm1_at_pd_high`` and the rest, ``t_ready_us``). The
+     - Rows ``startup`` and ``startup_cm1_high``, ``startup_cm2_high``,
+       ``startup_cm1_low`` and ``startup_cm2_low`` (the output levels at PD
+       fall) at every corner. The
        repaired bench found the output common modes off VCMO at the end of
        the record (design notes 5.11) until OTA2's load bias and CMFB
        charge were mended (design notes 5.12).
@@ -197,14 +208,14 @@ design notes (section 5) give the figures of each repair.
      - The noise was the input pair's gate-current shot noise integrated
        on the capacitive virtual grounds of the noise run. The model now
        reads OTA1's noise with both grounds held. OTA1 is unchanged.
-     - ``ota1_devices`` (flicker by device group, on the schematic),
-       ``ota1_dc`` (``flicker_v2``, ``ig_pair_pa``) and ``model``
-       (``sndr_db``) at every corner.
+     - Row ``sndr`` (``model``) at every corner, with OTA1's noise read
+       from its noise run at the same corner.
    * - C7
      - ``ota1_dc`` printed gain and offset when its operating point failed.
      - minor
      - Both are withheld unless every level landed.
-     - ``ota1_dc``.
+     - Rows ``ota1_gain``, ``ota1_gain_mismatch`` and ``ota1_offset``
+       (``ota1_dc``): a withheld figure fails its row.
    * - C8
      - The count decks printed a count of 0 after an aborted run.
      - minor

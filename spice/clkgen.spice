@@ -9,7 +9,10 @@
 
 * Every delay is an rppd into a cmim, which varies far less over the corners
 * than a gate delay. Each phase starts only when the other phase's loaded
-* output has fallen, so the gap is kept at the loads.
+* output has fallen, so the gap is kept at the loads. A main tap delays both
+* edges of its phase: after the other phase has fallen it sets the gap
+* between the phases (the non-overlap), and its excess over the early tap
+* sets how far the early phase leads the main phase at the fall.
 
 * ----------------------------------------------------------------------------
 * Clock buffer
@@ -41,15 +44,15 @@ xp8   start2_b  pd        vdd       vdd  sg13_lv_pmos w=1.2u l=0.13u $ IC 18.1  
 * ----------------------------------------------------------------------------
 * Delay taps
 * ----------------------------------------------------------------------------
-xr1   start1    early1    vss       rppd w=0.5u l=70u                $ 36 kOhm, non-overlap
-xr2   start1    main1     vss       rppd w=0.5u l=130u               $ 66 kOhm, early lead
+xr1   start1    early1    vss       rppd w=0.5u l=70u                $ 36 kOhm, early tap: phi1e and phic fall
+xr2   start1    main1     vss       rppd w=0.5u l=130u               $ 66 kOhm, main tap: phi1 edges, the gap
 xr3   start1    late1     vss       rppd w=0.5u l=190u               $ 97 kOhm, phic delay
 xc1   early1    vss                      cap_cmim w=10u l=10u        $ 150 fF
 xc2   main1     vss                      cap_cmim w=10u l=10u        $ 150 fF
 xc3   late1     vss                      cap_cmim w=10u l=10u        $ 150 fF
 
-xr4   start2    early2    vss       rppd w=0.5u l=70u                $ 36 kOhm, non-overlap
-xr5   start2    main2     vss       rppd w=0.5u l=130u               $ 66 kOhm, early lead
+xr4   start2    early2    vss       rppd w=0.5u l=70u                $ 36 kOhm, early tap: phi2e falls
+xr5   start2    main2     vss       rppd w=0.5u l=130u               $ 66 kOhm, main tap: phi2 edges, the gap
 xc4   early2    vss                      cap_cmim w=10u l=10u        $ 150 fF
 xc5   main2     vss                      cap_cmim w=10u l=10u        $ 150 fF
 

@@ -54,8 +54,10 @@ xcrp   crtp crbp cap_cmim w=5.8u   l=5.8u                    ; Cr, 50 fF
 xcrn   crtn crbn cap_cmim w=5.8u   l=5.8u
 
 * Outputs swing 0.45 to 0.75 V, so their switches are bootstrapped. The
-* control node, ib and vcmo sit near 0.6 to 0.75 V at every corner, so
-* their switches share boosted gate phases (VREF + VDD).
+* control node and ib sit at 0.58 V at slow, 0.78 V at tt and 0.98 V at fast
+* (bench/bias.sp with the OTAs' reference diodes; cmc follows ib) and vcmo
+* at VREF, all well below the boosted gate phases (VREF + VDD) that their
+* switches share.
 xcs    offs phi1 vdd vss swinv
 
 * The control-node switches open on the early phase, ahead of the output

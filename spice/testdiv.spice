@@ -37,6 +37,6 @@ xrd18 d17   d18   vss rppd w=0.5u l=3.2u  ; 1.67 kOhm unit
 xrd19 d18   bot   vss rppd w=0.5u l=3.2u  ; 1.67 kOhm unit
 
 * enable
-xen  bot  en   vss  vss sg13_lv_nmos w=4u l=0.13u   ; IC=0.948 L=0.13 ID=15u, 40 Ohm against 32 kOhm below the tap
+xen  bot  en   vss  vss sg13_lv_nmos w=4u l=0.13u   ; IC=0.948 L=0.13 ID=15u, 158 Ohm at tt and 183 at slow against 32 kOhm below the tap
 
 .ends testdiv

@@ -29,7 +29,7 @@ xrd6  d5    d6    vss rppd w=0.5u l=6.4u  ; 3.33 kOhm unit
 xrd7  d6    bot   vss rppd w=0.5u l=6.4u  ; 3.33 kOhm unit
 
 * enable and decoupling
-xen  bot  pdb  vss  vss sg13_lv_nmos w=4u l=0.13u     ; IC=0.948 L=0.13 ID=15u, 40 Ohm against 23 kOhm below the tap
+xen  bot  pdb  vss  vss sg13_lv_nmos w=4u l=0.13u     ; IC=0.948 L=0.13 ID=15u, 158 Ohm at tt and 183 at slow against 23 kOhm below the tap
 xcd  vcmi vss  cap_cmim w=81.6u l=81.6u               ; 10 pF
 
 .ends vcmi
