@@ -926,3 +926,19 @@ LVS refuses.
    129.3 ns there): about a quarter of the settling time goes into undoing
    the kick. The settling row holds with it at every corner; no circuit
    change was made for it.
+
+9.6 VREF at the phase starts
+   The comment on the VREF decoupling capacitor in dsm_core said that
+   10 pF keeps the pin within a few mV, and the review estimated a dip of
+   about 80 mV from the 0.67 pC that the five DAC units could draw at the
+   start of phi2. Two scratch copies of the power deck on the schematic at
+   tt (``signoff sim --schematic``, 2026-12-26, this circuit), run through
+   the hold and 14 clocks of conversion at 0 and at +0.75 FS with VREF
+   saved, give the dip at the pin, behind the bench reference's 50 Ohm:
+   at most 3.8 mV (0 FS) and 6.4 mV (+0.75 FS, in the one cycle of those
+   14 that decided 0) at the start of phi2, and 10.6 mV at the start of
+   phi1 in both, each back within 2 mV of the level within 7 ns. The DAC
+   units' bottom plates move from the sampled input to VREF, so they draw
+   C times the input's distance from VREF (at most 0.19 V per side at
+   +0.75 FS), not a full unit charge. The comment now gives these figures.
+   slow and fast were not run.

@@ -246,8 +246,8 @@ design notes (section 5) give the figures of each repair.
 The landed project was reviewed again after the corners, the drawn first
 integrator and the model were in. Its findings are numbered D1 to D9. D1,
 D2, D3 and D5 concern the whole-core runs and are answered in design notes
-section 8. D4 and D6 to D9 concern the block rows, OTA2's bias and the
-comments, and are not yet answered.
+section 8. D4 and D6 to D9 concern the power deck, the block rows, OTA2's
+bias and the comments, and are answered in design notes section 9.
 
 .. list-table::
    :header-rows: 1
@@ -311,20 +311,41 @@ comments, and are not yet answered.
    * - D6
      - The first integrator kicks the wrong way at the start of phi2.
      - minor
-     - Not yet answered.
-     - ``settling``.
+     - Explained, no circuit change (design notes 9.5): the DAC units'
+       bottom-plate step reaches the virtual grounds through Cs faster
+       than OTA1's loop answers, and Cint carries the jump to the outputs;
+       at slow the output is back at its starting level 32 ns into the
+       129 ns settling time.
+     - Row ``settling`` at tt, slow and fast.
    * - D7
      - Many block figures are printed and judged by no row.
      - serious
-     - Not yet answered.
-     - None yet.
+     - Rows of the project's own configuration on every block figure that
+       this table names, each limit with its reason (design notes 9.1),
+       and a planted fault (a tenth of clkgen's main delay resistors)
+       that ``clkgen_nonoverlap`` catches. The "covered by" column above
+       names rows.
+     - Rows ``clkgen_*``, ``swboot_*``, ``switch_*``, ``comparator_*``,
+       ``bias_ib1``, ``bias_ib2``, ``test_level``, ``vcmi_level``,
+       ``ota1_vsd_margin`` and ``startup_cm*`` at every corner; the fault
+       ``tests/faults/nonoverlap_slip.patch``.
    * - D8
      - OTA2's bias is 2.07 to 2.97 uA where 2.5 uA is designed.
      - moderate
-     - Not yet answered.
-     - None yet.
+     - The 2.5 uA mirror and its cascode are stacks of the reference's
+       fingers: 2.529 to 2.552 uA at tt, slow, fast and the five
+       crossings. The bias bench loads the outputs with the OTAs' own
+       reference diodes and the OTA2 benches take their current from the
+       bias cell (design notes 9.2).
+     - Rows ``bias_ib2`` and ``bias_ib1`` (within 5 %), ``ota2_pm`` and
+       ``ota2_cm_pm`` at every corner.
    * - D9
      - Comments that contradict their devices.
      - minor
-     - Not yet answered.
-     - None yet.
+     - Each comment now states what its device does, from a run named in
+       design notes 9.4 and 9.6: the sign of ``early_rise_ns`` (design
+       notes 5.1), clkgen's delay taps, VREF at the phase starts in
+       dsm_core, the enable switches of testdiv and vcmi (158 Ohm at tt,
+       183 at slow) and the level of ib and the CMFB control node in both
+       OTAs (0.58 V at slow to 0.98 V at fast).
+     - The comments; no row.

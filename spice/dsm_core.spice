@@ -15,9 +15,11 @@ xi2   y1p y1n vref vcmi y2p y2n ib2 bit bitb
 +     phi1 phi1e phi2 phi2b phi2e rst pd vdd vss integ2
 xcmp  y2p y2n phic rst bit bitb bitstream vdd vss comparator
 
-* VREF decoupling. The DAC switches draw their charge from VREF a few ns
-* after each clock edge, and 10 pF keeps the pin within a few mV of the
-* bench reference through its 50 Ohm.
+* VREF decoupling. The switches to VREF draw their charge a few ns after
+* each clock edge. With 10 pF here and the bench reference's 50 Ohm, the
+* pin dips by at most 6.4 mV at the start of phi2 and 10.6 mV at the start
+* of phi1 while converting 0 and +0.75 FS at tt, and is back within 2 mV
+* within 7 ns (design notes 9.6).
 xcvr  vref vss cap_cmim w=81.6u l=81.6u
 
 .ends dsm_core

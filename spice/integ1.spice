@@ -22,7 +22,7 @@ xcr   offr  onr  phi1 rst  vdd vss swnand                       ; reset, phi1 on
 * Positive half
 * ----------------------------------------------------------------------------
 * input sampling, normal and test
-xsnp5 vinp bp5 offn onn vdd vss swboot_k2                         ; 5 units, 0.25 kOhm
+xsnp5 vinp bp5 offn onn vdd vss swboot_k2                         ; 5 units, at most 0.28 kOhm at tt, 0.41 at slow
 xsnp1 vinp bp1 offn onn vdd vss swboot                            ; fixed unit
 xstp5 vref bp5 offt ont vdd vss swboot_k2                         ; test input is VREF
 xstp1 vref bp1 offt ont vdd vss swboot
