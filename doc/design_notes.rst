@@ -942,3 +942,21 @@ LVS refuses.
    C times the input's distance from VREF (at most 0.19 V per side at
    +0.75 FS), not a full unit charge. The comment now gives these figures.
    slow and fast were not run.
+
+9.7 The power bench as a plain deck
+   The power bench had run as a command bench since the first cut, when
+   ngspice ended it with a heap error under signoff as a plain deck and
+   not from a shell; the cause was never found, and a full plain-deck run
+   in the previous round stopped at its 60-minute limit with no error
+   logged. The full deck was run again as a plain deck (a scratch copy of
+   ``signoff/dsm.toml`` with the power bench as ``deck =
+   "bench/power.sp"``, ``signoff sim ... power --corner tt``, 2026-12-26,
+   circuit of commit 1744e5a). As a plain deck it simulates the extracted
+   integ1, since signoff uses a drawn cell's extraction in every plain
+   deck that reaches it. It ran to its end in 78 minutes beside seven
+   other whole-core runs, with no error in its log: 316.5 uW (255.8 uA
+   from VDD with the bench current, 16.0 uA from VREF), against 311.4 uW
+   on the schematic in the CI run of commit 9ee6f44. The bench is now a
+   plain deck of ``signoff/dsm.toml`` with a 120-minute stop, the power
+   row comes from the extracted integ1, the 'tool:' row has left
+   ``signoff/pending``, and ``make core`` no longer runs power.

@@ -226,9 +226,10 @@ design notes (section 5) give the figures of each repair.
      - The power bench ran as a command bench because of a heap error
        seen only under signoff.
      - minor
-     - Not found. The bench stays a command bench, listed in
-       ``signoff/pending`` with what was seen.
-     - ``power``.
+     - The cause was not found. The full deck later ran to its end as a
+       plain deck under signoff with no error (finding D4), and the bench
+       is a plain deck again.
+     - Row ``power`` at tt.
    * - C10
      - CI time with every core run going through.
      - serious
@@ -298,9 +299,10 @@ bias and the comments, and are answered in design notes section 9.
      - The power deck's 'tool:' row had not been rechecked on the full
        deck.
      - minor
-     - Not yet answered; the power bench stays a command bench and the row
-       stays in ``signoff/pending``.
-     - ``power``.
+     - The full deck ran to its end as a plain deck under signoff with no
+       error (78 minutes, extracted integ1, design notes 9.7). The power
+       bench is a plain deck again and the 'tool:' row is gone.
+     - Row ``power`` (extracted integ1) at tt.
    * - D5
      - The settling bench spent 64 of its 70 cycles in reset.
      - minor
