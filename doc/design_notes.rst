@@ -960,3 +960,14 @@ LVS refuses.
    plain deck of ``signoff/dsm.toml`` with a 120-minute stop, the power
    row comes from the extracted integ1, the 'tool:' row has left
    ``signoff/pending``, and ``make core`` no longer runs power.
+
+9.8 Count runs on the present circuit
+   After OTA2's bias mirror changed (section 9.2), ``signoff sim
+   bench/core.toml testmode convert --corner tt,slow,fast`` (2026-12-26,
+   circuit of commit 4316cfe, schematics of integ1 and OTA1, present pin
+   times) ran all six whole-core runs to their ends: the test mode in the
+   tester order counted 160 with TEST_PASS high at tt, slow and fast, with
+   the model at 159, 160 and 160 (a difference of 1, 0 and 0), and
+   convert counted 160 at every corner, the first convert runs at tt and
+   fast with the present pin times. Each took about 120 minutes with six
+   to eight runs sharing the 8 cores. The transfer levels were not rerun.
