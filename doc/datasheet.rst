@@ -122,7 +122,11 @@ simulated at the same corner, and its noise is an estimate from ``.noise``
 and kT/C. Schematic figures include estimated wire loads. A figure marked
 extracted comes from Magic's capacitive extraction of the drawn cell named,
 with every other block on its schematic. The main configuration's gain,
-offset, mismatch and settling rows simulate the extraction.
+offset, mismatch, settling and power rows simulate the extraction. The
+project's own rows on the block benches (clkgen, swboot, the switches, the
+comparator, the bias currents, the dividers, OTA1's pair headroom and the
+start-up levels) carry their design limits with the reason for each in
+``signoff/dsm.toml`` and design notes 9.1.
 
 .. include:: datasheet_tables.rst
    :start-after: .. results-start

@@ -971,3 +971,10 @@ LVS refuses.
    convert counted 160 at every corner, the first convert runs at tt and
    fast with the present pin times. Each took about 120 minutes with six
    to eight runs sharing the 8 cores. The transfer levels were not rerun.
+
+   In the clean-clone CI run of commit 048b702 the plain deck took 116.5
+   minutes (316.3 uW), 3.5 minutes inside its stop: for its first hour it
+   shared the 8 cores with 13 other whole-core runs (settling in both
+   configurations and start-up). That makes the power bench the CI's
+   longest run and puts the CI over the 90 minutes aimed at; on the
+   schematic it had taken 68 minutes.
