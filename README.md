@@ -36,7 +36,8 @@ power-down and model rows. It is the summary of the datasheet
 come from the clean-clone CI run of commit 048b702 (`.ci/run`, 2026-12-26),
 in which `ota1` and `integ1` ended SIGNOFF PASS and the `dsm` rows passed
 or stood in `signoff/pending` (51 of 56 items, the five count rows pending;
-see section 4.1 for the end of the run); later commits change only the documents and the
+5 of 5 planted faults caught; the run ended with exit 0 after 130
+minutes, section 4.1); later commits change only the documents and the
 reasons in `signoff/pending`. The whole-core count runs do not fit in CI
 (section 4.1 and design notes 8.3), so their figures come from
 `signoff sim bench/core.toml testmode convert --corner tt,slow,fast` on
@@ -232,11 +233,10 @@ now a plain deck on the extracted integ1, ran 116.5 minutes, 3.5 minutes
 inside its 120-minute stop, because it shared the 8 cores with 13 other
 whole-core runs (settling in both configurations, start-up) for its first
 hour; `signoff run signoff/dsm.toml` reported its spec check after 7352 s.
-When this table was written (01:46 UTC on 2026-12-27), 124 tests had
-passed, `integ1` and `ota1` had ended SIGNOFF PASS, the `dsm` spec check
-had ended OPEN with 51 of 56 items passed and the five count rows pending,
-and the planted faults were still running; the run's last line was not
-known. The power bench's time is the CI's design budget: on the schematic
+The run ended with exit 0 after 7829 s (130 minutes): 124 tests passed,
+`integ1` and `ota1` SIGNOFF PASS, `dsm` SIGNOFF OPEN with 51 of 56 spec
+items passed and the five count rows pending, and 5 of 5 planted faults
+caught in 420 s. The power bench's time is the CI's design budget: on the schematic
 it took 68 minutes in the CI run of commit 9ee6f44.
 
 ## 5 Files
