@@ -93,8 +93,8 @@ notes 9.7); on the schematic the CI run of commit 9ee6f44 gave 311.4 uW.
 Every block figure that the design review names is judged by a row of the
 project's own configuration at tt, slow and fast (design notes 9.1), each
 limit with its reason in the row. The table below gives the worst figure
-of each over the three corners in the same CI run; the datasheet gives
-every corner.
+of each over the three corners in the same CI run, all on the schematic
+with estimated wire loads; the datasheet gives every corner.
 
 | Row | Figure | Limit | Worst (corner) | Unit |
 |---|---|---|---|---|
