@@ -89,10 +89,11 @@ crossings: rtl
 	  ota1_devices ota1_loop ota2_loop powerdown model --corner $(CROSSINGS) --out build/crossings -j 2 | tee build/crossings.log
 
 # whole-core count runs at every corner, the test mode also on the extracted
-# integ1, outside CI
+# integ1, and the power deck at tt on the extracted integ1, outside CI
 core: rtl layout
 	mkdir -p build
 	$(SIGNOFF) sim bench/core.toml testmode testmode_extracted convert transfer --out build/core -j 8 | tee build/core.log
+	$(SIGNOFF) sim bench/core.toml power --corner tt --out build/core_power | tee build/core_power.log
 
 # test-mode runs over pin sequences and clock duty at the slow corner
 pinseq: rtl

@@ -1,35 +1,44 @@
 * ----------------------------------------------------------------------------
 * power.sp  Supply and reference power while converting
 * ----------------------------------------------------------------------------
-* P = VDD*(I_VDD + IBIAS) + VREF*I_VREF, averaged over 64 cycles after the
-* hold ends, which is 132 clocks after the RST_N release; the run ends two
-* clocks later. The bench current source hangs from vdd, so -i(vdd) already
-* holds IBIAS.
+* P = VDD*(I_VDD + IBIAS) + VREF*I_VREF, averaged over 64 cycles of zero
+* input, from two clocks after the integrators are released; the run ends
+* two clocks after the window. The bench current source hangs from vdd, so
+* -i(vdd) already holds IBIAS.
+*
+* The bench drives the core's INT_RST and TEST_SEL itself, as the settling
+* bench does: it releases the integrators 40 cycles after the start, 18.4 us
+* after PD falls, where the start-up bench finds both integrators ready
+* within 14 us at every corner. The logic's 64-clock hold after PD (31 us)
+* would add no current to the analog core: the logic is not simulated as
+* transistors, in this deck or through d_cosim.
 
 .param t_pd   = 1.2u
-.param t_rst  = 1.4u
-.param t_rel  = 2.4u
-.param t_ten  = 0
-.param vdiff  = 0
 .param t_ramp = 1u
 .param duty   = 0.5
-.param t_stop = {t_rel + 134/fclk}
-.model dsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dsm_test"]
-.include $ROOT/bench/dsm_top.inc
+.param vdiff  = 0
+.param ncyc   = 40
+.param nwin   = 64
+.param t_rel  = {(ncyc + 0.25)/fclk}
+.param t_stop = {t_rel + (nwin + 4)/fclk}
+.include $ROOT/bench/core_supplies.inc
 
-.csparam vsup  = {vdd}
-.csparam vrefv = {vref}
-.csparam period = {tper}
-.csparam t_end = {t_stop}
+* integrators released by the bench, normal input selected
+vrst  int_rst  0  pwl(0 {vdd} {t_rel} {vdd} {t_rel+1n} 0)
+vsel  test_sel 0  0
+
+.include $ROOT/bench/core_input.inc
+
+.csparam vsup   = {vdd}
+.csparam vrefv  = {vref}
+.csparam t_end  = {t_stop}
+.csparam t_from = {t_rel + 2/fclk}
+.csparam t_to   = {t_rel + (nwin + 2)/fclk}
 .tran 5n {t_stop} uic
 .control
 set num_threads=1
-save v(int_rst) v(bitstream) v(clk) i(vdd) i(vrs)
+save v(bitstream) i(vdd) i(vrs)
 run
-let half = vsup/2
-meas tran release when v(int_rst)=$&half fall=last
-let t_from = release + 2*period
-let t_to = t_from + 64*period
 if t_to gt t_end
   echo "power window runs past the end of the transient"
   quit 1

@@ -978,3 +978,62 @@ LVS refuses.
    configurations and start-up). That makes the power bench the CI's
    longest run and puts the CI over the 90 minutes aimed at; on the
    schematic it had taken 68 minutes.
+
+9.9 The power bench's share of the CI time
+   The clean-clone CI run of commit 048b702 took 7829 s, over the 90
+   minutes aimed at and over the 7200 s in which a landing's CI must end.
+   The power bench, a plain deck on the extracted integ1 since section
+   9.7, was its longest run by far: 116.5 minutes, the last 66 of them
+   alone, while every other bench had ended by the 56th minute. Its deck
+   ran the logic's whole sequence: 64 clocks of hold after PD fell, then
+   64 measured cycles, 67.8 us in all (157,226 time points). Two changes:
+
+   1. The deck drives the core's INT_RST and TEST_SEL itself, as the
+      settling bench does, and releases the integrators 40 cycles after
+      the start, 18.4 us after PD falls, where the start-up bench finds
+      both integrators ready within 14 us at every corner. The logic's
+      64-clock hold draws no current from the analog core (the logic is
+      not simulated as transistors in any deck), so the measurement is
+      the same 64 cycles of zero input two clocks after the release, and
+      the run is 52.9 us long, 22 % shorter. The block instances, supplies
+      and core that the count decks and the power deck share moved from
+      ``bench/dsm_top.inc`` into ``bench/core_supplies.inc`` and
+      ``bench/core_input.inc``; the count decks' netlists keep their
+      elements in the same order.
+   2. CI runs the deck as a command bench whose cells leave integ1 out,
+      so on the schematics of integ1 and OTA1 with their estimated wire
+      loads, as the start-up bench does. The extraction splits every
+      finger of the drawn integ1 (748 PSP transistors), and the review
+      measured 40 s of one core per simulated microsecond with it against
+      23 s on the schematic. ``make core`` runs the same deck on the
+      extracted integ1 at tt (``bench/core.toml``, bench ``power``).
+
+   Runs of the new deck at tt (``signoff sim``, 2026-12-27, circuit of
+   commit 6b90365), on a machine that also ran four transfer runs and,
+   at a low priority, the eight pin-sequence runs:
+
+   * the committed deck on the schematic, as CI runs it (``signoff sim
+     signoff/dsm.toml power --corner tt``): 311.16 uW (251.37 uA from VDD
+     with the bench current, 15.85 uA from VREF), 102,028 time points in
+     46.5 minutes;
+   * the same deck as a plain deck on the extracted integ1 (a working copy
+     of ``signoff/dsm.toml`` that still named it by ``deck =``, with the
+     input and core lines that ``bench/core_input.inc`` now holds written
+     in the deck in the same order; ``make core`` now runs it on the
+     extracted integ1): 316.33 uW, 123,921 time points in 81.2 minutes;
+   * a scratch copy of the extracted run averaged over 32 cycles instead
+     of 64: 316.34 uW, 85,483 time points in 59.8 minutes.
+
+   The old deck had given 316.3 uW on the extracted integ1 in the CI run of
+   commit 048b702 and 311.4 uW on the schematic in that of commit 9ee6f44,
+   so the shorter hold moves the figure by less than 0.1 %. The 32-cycle
+   window was not taken: the power row's description in the locked limits
+   names 64 cycles. The schematic run took 43 % less time than the
+   extracted one, for a figure 1.7 % lower; the extracted figure is 284 uW
+   inside the 600 uW limit.
+
+   The start-up bench's stop went from 60 to 90 minutes: its runs took
+   48.8 minutes in the CI run of commit 048b702. The pin-sequence bench
+   was started again on the present circuit at a low priority beside these
+   runs and stopped after about 15 minutes of core time each, to free
+   the machine for the CI run; its record stays that of section 8.2.

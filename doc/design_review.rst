@@ -300,9 +300,13 @@ bias and the comments, and are answered in design notes section 9.
        deck.
      - minor
      - The full deck ran to its end as a plain deck under signoff with no
-       error (78 minutes, extracted integ1, design notes 9.7). The power
-       bench is a plain deck again and the 'tool:' row is gone.
-     - Row ``power`` (extracted integ1) at tt.
+       error (78 minutes, extracted integ1, design notes 9.7), and the
+       'tool:' row is gone. On the extracted integ1 the deck was CI's
+       longest run and put CI over its time, so CI now runs it on the
+       schematic as a command bench, and ``make core`` on the extracted
+       integ1 (design notes 9.9).
+     - Row ``power`` at tt (schematic, in CI); bench ``power`` of
+       ``bench/core.toml`` (extracted integ1, ``make core``).
    * - D5
      - The settling bench spent 64 of its 70 cycles in reset.
      - minor

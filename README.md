@@ -190,7 +190,7 @@ machine. The other targets are listed below.
 
 | Target | What it runs |
 |---|---|
-| `make core` | every count bench to its end at every corner (`bench/core.toml`): test mode, convert and transfer on the schematic, the test mode on the extracted integ1 |
+| `make core` | every count bench to its end at every corner (`bench/core.toml`): test mode, convert and transfer on the schematic, the test mode on the extracted integ1; the power deck at tt on the extracted integ1 |
 | `make pinseq` | the test mode at slow over eight pin sequences and clock duties (`bench/pinseq.toml`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (`bench/crossings.toml`), results in `doc/crossings.rst` |
 | `make layout` | the drawn cells, into `build/gds` |
