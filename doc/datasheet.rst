@@ -122,7 +122,9 @@ simulated at the same corner, and its noise is an estimate from ``.noise``
 and kT/C. Schematic figures include estimated wire loads. A figure marked
 extracted comes from Magic's capacitive extraction of the drawn cell named,
 with every other block on its schematic. The main configuration's gain,
-offset, mismatch, settling and power rows simulate the extraction. The
+offset, mismatch and settling rows simulate the extraction; its power row
+simulates the schematic, which cuts the run that CI waits for by 43 %, and the
+same deck on the extracted integ1 gave 316.33 uW at tt (design notes 9.9). The
 project's own rows on the block benches (clkgen, swboot, the switches, the
 comparator, the bias currents, the dividers, OTA1's pair headroom and the
 start-up levels) carry their design limits with the reason for each in

@@ -1037,3 +1037,15 @@ LVS refuses.
    was started again on the present circuit at a low priority beside these
    runs and stopped after about 15 minutes of core time each, to free
    the machine for the CI run; its record stays that of section 8.2.
+
+   The clean-clone CI run of commit a837f88 (2026-12-27) ended with exit 0
+   after 5267 s (88 minutes): the power deck on the schematic gave 311.16
+   uW and took 74.4 minutes, from 5.6 to 80.0 minutes into the sign-off
+   runs, sharing the cores with twelve other whole-core runs until the
+   61st minute; every other figure of the run equals that of the CI run of
+   commit 048b702. Beside it ran four transfer runs at tt on the present
+   circuit (``signoff sim bench/core.toml transfer``), started 93 minutes
+   before it and set to the lowest priority when it began; they reached 134 to 135 us of their 161.6 us before the
+   bench's 180-minute stop ended them, so they gave no count, and
+   transfer's figures stay those of commit c226d8f. The CI now fits its 90
+   minutes with 2 to spare, and the power bench remains its longest run.

@@ -33,12 +33,12 @@ common-centroid capacitor array, is drawn by klayout.db scripts.
 The table below gives every row of the specification and the project's own
 power-down and model rows. It is the summary of the datasheet
 (`doc/datasheet.rst`, section 5) and names the same runs. Figures marked CI
-come from the clean-clone CI run of commit 048b702 (`.ci/run`, 2026-12-26),
+come from the clean-clone CI run of commit a837f88 (`.ci/run`, 2026-12-27),
 in which `ota1` and `integ1` ended SIGNOFF PASS and the `dsm` rows passed
 or stood in `signoff/pending` (51 of 56 items, the five count rows pending;
-5 of 5 planted faults caught; the run ended with exit 0 after 130
-minutes, section 4.1); later commits change only the documents and the
-reasons in `signoff/pending`. The whole-core count runs do not fit in CI
+5 of 5 planted faults caught; the run ended with exit 0 after 88
+minutes, section 4.1); later commits change only the documents, the
+datasheet's tables and the reasons in `signoff/pending`. The whole-core count runs do not fit in CI
 (section 4.1 and design notes 8.3), so their figures come from
 `signoff sim bench/core.toml testmode convert --corner tt,slow,fast` on
 the schematic, marked make core: the circuit and pin times of commit
@@ -67,7 +67,7 @@ their reasons.
 | OTA1 gain, 60 mismatch samples (dB) | >= 50 | | 60.96 (worst) | | extracted ota1 | CI | met |
 | OTA1 offset sigma, 30 samples (mV) | <= 3 | 0.526 | | | extracted ota1 | CI | met |
 | Settling to 0.1 % (ns) | <= 160 | 111.9 | 129.2 | 116.9 | extracted integ1 | CI (dsm and integ1) | met |
-| Power (uW) | <= 600 | 316.3 | | | extracted integ1 | CI | met |
+| Power (uW) | <= 600 | 311.2 | | | schematic | CI | met |
 | OTA1 phase margin (deg) | >= 60 | 74.6 | 85.2 | 66.2 | schematic | CI | met |
 | OTA1 CM phase margin (deg) | >= 45 | 64.0 | 69.4 | 58.3 | schematic | CI | met |
 | OTA2 phase margin (deg) | >= 60 | 90.1 | 98.6 | 84.0 | schematic | CI | met |
@@ -86,9 +86,15 @@ pin-sequence bench (`make pinseq`) ran its eight sequences and clock duties
 through at slow on commit 0e2ae93's circuit, with 160 and TEST_PASS high at
 45 % and 55 % duty (design notes 8.2). In the start-up runs both rail starts
 are ready after 13.4 to 13.9 us, with both output common modes within
-5.9 mV of VCMO. All five planted faults were caught in the same CI run. The power
-bench is a plain deck again and simulates the extracted integ1 (design
-notes 9.7); on the schematic the CI run of commit 9ee6f44 gave 311.4 uW.
+5.9 mV of VCMO. All five planted faults were caught in the same CI run. CI
+runs the power deck on the schematic, which cuts its run by 43 %; the same
+deck on the extracted integ1 gave 316.33 uW at tt (`signoff sim`,
+2026-12-27, circuit of commit 6b90365, design notes 9.9). A rerun of the
+four transfer levels at tt on the present circuit (`signoff sim
+bench/core.toml transfer`, 2026-12-27), started 93 minutes before the CI
+run and set to the lowest priority while it ran, reached 134 to 135 us of its 161.6 us before its 180-minute
+stop ended it, so it gave no count; transfer's figures stay those of
+commit c226d8f.
 
 Every block figure that the design review names is judged by a row of the
 project's own configuration at tt, slow and fast (design notes 9.1), each
@@ -201,43 +207,47 @@ machine. The other targets are listed below.
 ### 4.1 Benches
 
 The table below lists every bench, longest first, with the wall time of
-its longest run in the clean-clone CI run of commit 048b702 (8 cores, the
-machine otherwise idle; the three configurations ran side by side, with a
-load near 14 for the first hour) or, for the benches that run outside CI,
-in the runs named in section 2. Benches with no configuration named belong
-to `signoff/dsm.toml`.
+its longest run in the clean-clone CI run of commit a837f88 (8 cores; the
+three configurations ran side by side, with a load near 14 for the first
+61 minutes, beside four transfer runs of `signoff sim bench/core.toml` at
+the lowest priority, nice 19, which took the cores that CI left idle) or,
+for the benches that run outside CI, in the runs named in section 2.
+Benches with no configuration named belong to `signoff/dsm.toml`.
 
 | Bench | What it shows | Corners | Runs in | Time (min) |
 |---|---|---|---|---|
 | `testmode` (`bench/core.toml`) | test count, TEST_PASS and the model's count difference, tester order | tt, slow, fast | `make core` | about 120 each with 6 to 8 runs sharing the cores (commit 4316cfe); about an hour at tt on a quiet machine, at the 23 s of one core per simulated us that the review measured |
 | `convert` (`bench/core.toml`) | count of +0.25 FS through the normal input | tt, slow, fast | `make core` | about 120 each, beside the test-mode runs (commit 4316cfe) |
+| `transfer` (`bench/core.toml`) | counts at four input levels | tt | `make core` | four runs side by side; stopped at 180 minutes, at 134 to 135 of 161.6 us, the last 87 of them at the lowest priority beside the CI run of commit a837f88 (2026-12-27) |
 | `pinseq` (`bench/pinseq.toml`) | six pin sequences through the start-up and two clock duties to their counts | slow | `make pinseq` | 112 (eight runs side by side, commit 0e2ae93) |
-| `transfer` (`bench/core.toml`) | counts at four input levels | tt | `make core` | four runs side by side, not timed since commit c226d8f |
 | `testmode_extracted` (`bench/core.toml`) | the test mode on the extracted integ1 | tt, slow, fast | `make core` | 139 at tt (commit 736bcc2) |
-| `power` | supply and reference power over 64 cycles after the hold, extracted integ1 | tt | CI | 116.5 (its stop is 120) |
-| `settling` (`signoff/integ1.toml`) | first-integrator settling, extracted integ1 | tt, slow, fast | CI | 55.4 |
-| `settling` | the same in the main configuration | tt, slow, fast | CI | 53.8 |
-| `startup` | start-up from either rail and the output levels at PD fall | tt, slow, fast | CI | 48.8 (two runs a corner) |
-| `model` | SNDR of the real-number model on block parameters simulated at the corner | tt, slow, fast | CI | 4.2 |
-| `flow` | OpenROAD flow of the logic: violations, setup and hold slack | own slow and fast | CI | 2.3 |
-| `comparator` | resolution, decision time, excursion; offset over 30 mismatch samples at tt | tt, slow, fast | CI | 1.3 a run, 33 runs |
+| `power` (`bench/core.toml`) | the power deck on the extracted integ1 | tt | `make core` | 81.2 (2026-12-27, beside six other runs, design notes 9.9) |
+| `power` | supply and reference power over 64 cycles of zero input after a 40-cycle reset hold, schematic | tt | CI | 74.4 (its stop is 90) |
+| `settling` (`signoff/integ1.toml`) | first-integrator settling, extracted integ1 | tt, slow, fast | CI | 60.5 |
+| `settling` | the same in the main configuration | tt, slow, fast | CI | 59.7 |
+| `startup` | start-up from either rail and the output levels at PD fall | tt, slow, fast | CI | 53.4 (two runs a corner; its stop is 90) |
+| `model` | SNDR of the real-number model on block parameters simulated at the corner | tt, slow, fast | CI | 4.0 |
+| `flow` | OpenROAD flow of the logic: violations, setup and hold slack | own slow and fast | CI | 2.4 |
+| `comparator` | resolution, decision time, excursion; offset over 30 mismatch samples at tt | tt, slow, fast | CI | 1.2 a run, 33 runs |
+| `powerdown` | power-down current | tt, slow, fast | CI | 1.1 |
 | `testmode`, `convert`, `transfer` | the count decks start; stopped after 1 minute | as in `make core` | CI | 1.0 |
 | `ota1_dc` (`signoff/ota1.toml`) | OTA1 gain at ±0.3 V, extracted | tt, slow, fast | CI | 1.0 |
-| `powerdown`, `logic` | power-down current; logic bench and reset test | tt, slow, fast; none | CI | under 1 |
 | `clkgen`, `swboot`, `switches` | phase timing and levels; boot-cell oxide and excursion; each switch kind's resistance | tt, slow, fast | CI | under 1 |
 | `ota1_dc` | OTA1 gain, offset over 30 samples, gain over 60 mismatch samples, extracted | tt, slow, fast | CI | under 1 a run, 93 runs |
-| `ota1_loop`, `ota2_loop`, `ota1_devices`, `bias`, `dividers` | loop phase margins; the pair's headroom; bias currents; test level and VCMI | tt, slow, fast | CI | under 1 |
+| `ota1_loop`, `ota2_loop`, `ota1_devices`, `bias`, `dividers`, `logic` | loop phase margins; the pair's headroom; bias currents; test level and VCMI; logic bench and reset test | tt, slow, fast; none for `logic` | CI | under 1 |
 
-The CI run took longer than the 90 minutes aimed at: the power bench,
-now a plain deck on the extracted integ1, ran 116.5 minutes, 3.5 minutes
-inside its 120-minute stop, because it shared the 8 cores with 13 other
-whole-core runs (settling in both configurations, start-up) for its first
-hour; `signoff run signoff/dsm.toml` reported its spec check after 7352 s.
-The run ended with exit 0 after 7829 s (130 minutes): 124 tests passed,
+The run ended with exit 0 after 5267 s (88 minutes), inside the 90
+minutes that CI may take and over the 60 aimed at: 124 tests passed,
 `integ1` and `ota1` SIGNOFF PASS, `dsm` SIGNOFF OPEN with 51 of 56 spec
 items passed and the five count rows pending, and 5 of 5 planted faults
-caught in 420 s. The power bench's time is the CI's design budget: on the schematic
-it took 68 minutes in the CI run of commit 9ee6f44.
+caught in 406 s; `signoff run signoff/dsm.toml` reported its spec check
+after 4801 s. The power bench is still the CI's longest run: it started
+5.6 minutes in, behind the OTA1 mismatch samples, shared the cores with
+twelve other whole-core runs (settling in both configurations, start-up)
+until the 61st minute and was CI's only run for its last 19 minutes,
+beside the four transfer runs. Before this
+change the same CI took 7829 s (commit 048b702), with the power deck on
+the extracted integ1 and 67.8 us long (design notes 9.9).
 
 ## 5 Files
 
