@@ -227,8 +227,9 @@ design notes (section 5) give the figures of each repair.
        seen only under signoff.
      - minor
      - The cause was not found. The full deck later ran to its end as a
-       plain deck under signoff with no error (finding D4), and the bench
-       is a plain deck again.
+       plain deck under signoff with no error (finding D4). It is a command
+       bench again, now so that CI simulates the schematic, whose run is
+       43 % shorter (design notes 9.9), not because of the heap error.
      - Row ``power`` at tt.
    * - C10
      - CI time with every core run going through.
