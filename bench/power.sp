@@ -20,7 +20,9 @@
 .param ncyc   = 40
 .param nwin   = 64
 .param t_rel  = {(ncyc + 0.25)/fclk}
-.param t_stop = {t_rel + (nwin + 4)/fclk}
+.param t_from = {t_rel + 2/fclk}
+.param t_to   = {t_from + nwin/fclk}
+.param t_stop = {t_to + 2/fclk}
 .include $ROOT/bench/core_supplies.inc
 
 * integrators released by the bench, normal input selected
@@ -31,18 +33,13 @@ vsel  test_sel 0  0
 
 .csparam vsup   = {vdd}
 .csparam vrefv  = {vref}
-.csparam t_end  = {t_stop}
-.csparam t_from = {t_rel + 2/fclk}
-.csparam t_to   = {t_rel + (nwin + 2)/fclk}
+.csparam t_from = {t_from}
+.csparam t_to   = {t_to}
 .tran 5n {t_stop} uic
 .control
 set num_threads=1
 save v(bitstream) i(vdd) i(vrs)
 run
-if t_to gt t_end
-  echo "power window runs past the end of the transient"
-  quit 1
-end
 meas tran i_vdd avg i(vdd) from=$&t_from to=$&t_to
 meas tran i_ref avg i(vrs) from=$&t_from to=$&t_to
 let power_uw = (-vsup*i_vdd - vrefv*i_ref)*1e6
